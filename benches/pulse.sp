@@ -1,0 +1,78 @@
+botspark pulse bench: whole circuit, four triggers at ftrig_ghz, A0 and B31 with OFF_EN high, B31 with OFF_EN low
+
+.param ftrig_ghz=5.2
+.param tfirst=100p ntrig=4 code=0 rng=0 offen=1 powerup=0
+.csparam tstop={10p*ceil((tfirst + 4n/ftrig_ghz + 400p)/10p)}
+.csparam tff0={tfirst + 3n/ftrig_ghz + 100p} tffspan=400p
+.include benches/fixture.sp
+.include cells/botspark.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set numdgt=12
+
+save v(trig) i(vma) i(vms) v(na2) v(na3) v(ant) v(vcc) v(vdd) v(xdut.xsw.x) v(xdut.xsw.ei) v(xdut.xsw.ep) v(xdut.xdrv.drvc) v(xdut.xdrv.e3) v(xdut.xdrv.vdump) v(xdut.xdrv.e4) v(xdut.drv) v(xdut.drvh) v(xdut.xdac.ref)
+
+* settings a0_on, b31_on, b31_off
+set codes = ( 0 31 31 )
+set ranges = ( 0 1 1 )
+set offs = ( 1 1 0 )
+set index = 0
+foreach setting a0_on b31_on b31_off
+  let index = $index + 1
+  set index = "$&index"
+  alterparam code = $codes[$index]
+  alterparam rng = $ranges[$index]
+  alterparam offen = $offs[$index]
+  reset
+  tran 0.2p $&tstop 0 0.5p
+
+  * Vce of every npn13G2
+  let vce_q2 = v(ant) - v(xdut.xsw.x)
+  let vce_qi1 = v(xdut.xsw.x) - v(xdut.xsw.ei)
+  let vce_qi2 = v(vdd) - v(xdut.xsw.ei)
+  let vce_qp1 = v(xdut.xsw.x) - v(xdut.xsw.ep)
+  let vce_qp2 = v(vdd) - v(xdut.xsw.ep)
+  let vce_q3 = v(xdut.xdrv.drvc) - v(xdut.xdrv.e3)
+  let vce_q4 = v(xdut.xdrv.vdump) - v(xdut.xdrv.e4)
+  let vce_qe1 = v(vcc) - v(xdut.drv)
+  let vce_qe2 = v(vcc) - v(xdut.drvh)
+  let vce_qr = v(vcc) - v(xdut.xdac.ref)
+
+  let vla = v(na2) - v(na3)
+  * onto the 0.2 ps grid, because breakpoints can leave repeated time points
+  linearize v(trig) i(vma) i(vms) vla vce_q2 vce_qi1 vce_qi2 vce_qp1 vce_qp2 vce_q3 vce_q4 vce_qe1 vce_qe2 vce_qr
+  set wr_vecnames
+  wrdata pulse_{$setting}.txt v(trig) i(vma) i(vms) vla vce_q2 vce_qi1 vce_qi2 vce_qp1 vce_qp2 vce_q3 vce_q4 vce_qe1 vce_qe2 vce_qr
+  unset wr_vecnames
+  wrdata vla_{$setting}.txt vla
+end
+
+* far field, filtered in a circuit of its own: an s_xfer in the same circuit as the
+* npn13G2 models stops ngspice 45 at the first time step. Only the last trigger's
+* response from tff0 is played in, because an idle s_xfer makes ngspice reject
+* thousands of steps.
+let shift = -tff0
+set ffshift = "$&shift"
+set ffstart = "$&tff0"
+set ffspan = "$&tffspan"
+foreach setting a0_on b31_on b31_off
+  set recorded = vla_{$setting}.txt
+  circbyline far field
+  circbyline ala %vd([vin 0]) recorded
+  circbyline .model recorded filesource (file="$recorded" amploffset=[0] amplscale=[1] timeoffset=$ffshift timescale=1 timerelative=false amplstep=false)
+  circbyline rin vin 0 1
+  circbyline aff %v(vin) %v(vff) bandpass
+  circbyline .model bandpass s_xfer(num_coeff=[6.4516 0 0] den_coeff=[1 3.5921 8.4516 3.5921 1] int_ic=[0 0 0 0] denormalized_freq=5.4413e11)
+  circbyline .end
+  tran 0.2p $ffspan 0 0.5p
+  let shifted = time + $ffstart
+  setscale shifted
+  let time = shifted
+  setscale time
+  set wr_vecnames
+  wrdata ff_{$setting}.txt v(vff)
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+botspark tdmsb bench: switch current at codes 15 and 16 of both ranges, one trigger each, for the mismatch samples
+
+.param ftrig_ghz=5.0
+.param tfirst=60p ntrig=1 code=0 rng=0 offen=1 powerup=0
+.csparam tstop=460p
+.include benches/fixture.sp
+.include cells/botspark.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set numdgt=12
+save v(trig) i(vms)
+
+set ranges = ( 0 0 1 1 )
+set codes = ( 15 16 15 16 )
+set index = 0
+foreach setting a15 a16 b15 b16
+  let index = $index + 1
+  set index = "$&index"
+  alterparam rng = $ranges[$index]
+  alterparam code = $codes[$index]
+  reset
+  tran 0.2p $&tstop 0 0.5p
+  * onto the 0.2 ps grid, because breakpoints can leave repeated time points
+  linearize v(trig) i(vms)
+  set wr_vecnames
+  wrdata td_{$setting}.txt v(trig) i(vms)
+end
+.endc
+.end

@@ -1,0 +1,220 @@
+"""Bench figures of botspark, printed as 'name = number' for the sign-off."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from botspark import measure
+from botspark.measure import MeasureError
+
+LOOP_PERIOD = 9.7e-12
+SETTLE = 25e-12
+PULSE_THRESHOLD = 20e-3
+LATENCY_MAX = 400e-12
+GUARD = 30e-12
+PULSE_SETTINGS = ("a0_on", "b31_on", "b31_off")
+
+
+def _columns(record, *names):
+    """Named columns of a record; a missing one is a measurement error."""
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise MeasureError(f"record has no column {', '.join(missing)}")
+    return [record[name] for name in names]
+
+
+def _emit(name, value, unit_scale=1.0):
+    print(f"{name} = {value * unit_scale:.6g}")
+
+
+def response_periods(record):
+    """Trigger periods moved by the latency from trigger to switch current, and the period.
+
+    The trigger chain takes about 200 ps, longer than a 5.2 GHz period, so each
+    trigger's pulse is looked for in its own period moved by that latency. The
+    latency is taken from the first trigger, less a guard, and periods whose
+    moved end lies past the record are dropped.
+    """
+    t, trig, switch = _columns(record, "time", "v(trig)", "i(vms)")
+    edges = measure.rising_edges(t, trig)
+    if edges.size < 2:
+        raise MeasureError("need at least two trigger edges")
+    period = float(np.median(np.diff(edges)))
+    t_on = measure.on_edge(t, switch, edges[0], min(edges[0] + LATENCY_MAX, t[-1]))
+    start = edges + max(t_on - edges[0] - GUARD, 0.0)
+    return start[start + period <= t[-1]], period
+
+
+def pulse_setting(folder, setting):
+    """Figures of one pulse-bench setting, on its last trigger."""
+    record = measure.load_wrdata(folder / f"pulse_{setting}.txt")
+    far = measure.load_wrdata(folder / f"ff_{setting}.txt")
+    t, current, switch = _columns(record, "time", "i(vma)", "i(vms)")
+    edges, period = response_periods(record)
+    edge = edges[-1]
+
+    figures = {
+        "pulses_ok": measure.pulses_ok(t, current, edges, period),
+        "ipeak": measure.ipeak(t, current, edge, edge + period),
+        "rise": measure.rise(t, current, edge, edge + 0.5 * period),
+    }
+    t_on = measure.on_edge(t, switch, edge, edge + 0.5 * period)
+    figures["fwhm"] = measure.fwhm(*_columns(far, "time", "v(vff)"), t_on, LOOP_PERIOD)
+    if setting.endswith("_on"):
+        figures["td"] = measure.td(t, switch, edge, t_on + SETTLE)
+    figures["release"] = measure.release(t, switch, t_on + SETTLE, edge + period)
+    vces = {name[4:]: record[name] for name in record if name.startswith("vce_")}
+    if not vces:
+        raise MeasureError(f"pulse_{setting}.txt holds no Vce record")
+    figures["vce_each"] = {name: float(np.max(v)) for name, v in vces.items()}
+    return figures
+
+
+def pulse(folder):
+    results = {setting: pulse_setting(folder, setting) for setting in PULSE_SETTINGS}
+    for setting, figures in results.items():
+        print(f"* setting {setting}")
+        _emit("pulses_ok", figures["pulses_ok"])
+        _emit("ipeak_ma", figures["ipeak"], 1e3)
+        _emit("rise_ps", figures["rise"], 1e12)
+        _emit("fwhm_ps", figures["fwhm"], 1e12)
+        if "td" in figures:
+            _emit(f"td_{setting}_ps", figures["td"], 1e12)
+        _emit(f"release_{setting}_ps", figures["release"], 1e12)
+
+    devices = {}
+    for figures in results.values():
+        for name, value in figures["vce_each"].items():
+            devices[name] = max(devices.get(name, -np.inf), value)
+    for name, value in sorted(devices.items()):
+        _emit(f"vce_{name}_v", value)
+    name, value = measure.worst(devices, "max")
+    print(f"* largest Vce in {name}")
+    _emit("vce_max_v", value)
+
+    high, low = results["b31_on"], results["b31_off"]
+    _emit("mode_match_pct", measure.mode_match(high["ipeak"], high["rise"], low["ipeak"], low["rise"]))
+
+
+def first_switch_edge(path):
+    """Switch current of one record, its first trigger edge and its ON edge."""
+    t, trig, switch = _columns(measure.load_wrdata(path), "time", "v(trig)", "i(vms)")
+    edge = measure.rising_edges(t, trig)[0]
+    return t, switch, edge, measure.on_edge(t, switch, edge, min(edge + LATENCY_MAX, t[-1]))
+
+
+def switch_td(path):
+    """td of the switch current on the first trigger of one record."""
+    t, switch, edge, t_on = first_switch_edge(path)
+    return measure.td(t, switch, edge, t_on + SETTLE)
+
+
+def _steps(td_by_code):
+    """Steps per code between the measured codes of one range."""
+    codes = sorted(td_by_code)
+    return [(td_by_code[b] - td_by_code[a]) / (b - a) for a, b in zip(codes, codes[1:])]
+
+
+def _td_ranges(folder, codes):
+    ranges = {}
+    for prefix in ("a", "b"):
+        ranges[prefix] = {code: switch_td(folder / f"td_{prefix}{code}.txt") for code in codes}
+        for code, value in ranges[prefix].items():
+            _emit(f"td_{prefix}{code}_ps", value, 1e12)
+    return ranges
+
+
+def td(folder):
+    ranges = _td_ranges(folder, (0, 15, 16, 31))
+    _emit("a_lo_ps", ranges["a"][0], 1e12)
+    _emit("a_hi_ps", ranges["a"][31], 1e12)
+    _emit("b_lo_ps", ranges["b"][0], 1e12)
+    _emit("b_hi_ps", ranges["b"][31], 1e12)
+    steps = _steps(ranges["a"]) + _steps(ranges["b"])
+    _emit("step_max_ps", max(steps), 1e12)
+    _emit("step_min_ps", min(steps), 1e12)
+
+
+def tdmsb(folder):
+    ranges = _td_ranges(folder, (15, 16))
+    steps = _steps(ranges["a"]) + _steps(ranges["b"])
+    _emit("step_max_ps", max(steps), 1e12)
+    _emit("step_min_ps", min(steps), 1e12)
+
+
+def train(folder):
+    record = measure.load_wrdata(folder / "train.txt")
+    t, current, switch, power = _columns(record, "time", "i(vma)", "i(vms)", "psupply")
+    edges, period = response_periods(record)
+    _emit("triggers", edges.size)
+    _emit("pulses_ok", measure.pulses_ok(t, current, edges, period))
+    half = edges.size // 2
+    _emit("power_mw", measure.mean_power(t, power, edges[half], edges[-1] + period), 1e3)
+
+    # drift from the first to the last pulse
+    first = [measure.ipeak(t, current, edges[0], edges[0] + period)]
+    last = [measure.ipeak(t, current, edges[-1], edges[-1] + period)]
+    if first[0] < PULSE_THRESHOLD:
+        raise MeasureError(f"the first trigger gave no pulse ({first[0] * 1e3:.3g} mA), so there is no drift to measure")
+    for edge, store in ((edges[0], first), (edges[-1], last)):
+        t_on = measure.on_edge(t, switch, edge, edge + 0.5 * period)
+        store.append(measure.td(t, switch, edge, t_on + SETTLE))
+    _emit("ipeak_first_ma", first[0], 1e3)
+    _emit("ipeak_drift_pct", 100 * (last[0] - first[0]) / first[0])
+    _emit("td_drift_ps", last[1] - first[1], 1e12)
+
+
+def td_v1(folder):
+    paths = sorted(folder.glob("tdv1_*.txt"))
+    if not paths:
+        raise MeasureError(f"no tdv1_*.txt record in {folder}")
+    for path in paths:
+        t, switch, edge, t_on = first_switch_edge(path)
+        offset = path.stem.split("_")[1]
+        print(f"* V1 - REF = {offset} V")
+        _emit("td_ps", measure.td(t, switch, edge, t_on + SETTLE), 1e12)
+        ion = measure.ipeak(t, switch, t_on - GUARD, t_on + SETTLE)
+        _emit("ion_ma", ion, 1e3)
+        _emit("off_level", float(np.interp(t_on + SETTLE, t, switch)) / ion)
+
+
+RING_CODES = ("a0", "a10", "a20", "a31", "b0", "b10", "b20", "b31")
+
+
+def ring(folder):
+    """Suppression of the far-field ringing at each candidate code; the best is the trimmed part."""
+    suppression = {}
+    for code in RING_CODES:
+        t_on = {}
+        for mode in ("on", "off"):
+            t_on[mode] = first_switch_edge(folder / f"ring_{code}_{mode}.txt")[3]
+        high = _columns(measure.load_wrdata(folder / f"ff_{code}_on.txt"), "time", "v(vff)")
+        low = _columns(measure.load_wrdata(folder / f"ff_{code}_off.txt"), "time", "v(vff)")
+        suppression[code] = measure.ringing_db(*high, *low, t_on["on"], t_on["off"], LOOP_PERIOD)
+        _emit(f"supp_{code}_db", suppression[code])
+    code, best = measure.worst(suppression, "max")
+    print(f"* best code {code}")
+    _emit("supp_db", best)
+
+
+BENCHES = {"ring": ring, "pulse": pulse, "td": td, "tdmsb": tdmsb, "train": train, "td_v1": td_v1}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m botspark.figures {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[0]](folder)
+    except MeasureError as err:
+        print(f"figures: {argv[0]}: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

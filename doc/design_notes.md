@@ -1,0 +1,75 @@
+# Design notes
+
+Each note is a failure met while building the first cut: what was seen, why, and what was changed.
+
+## The far-field filter stops the transient at its first step
+
+Symptom: every whole-circuit deck that held the XSPICE `s_xfer` band-pass aborted with "timestep too small" at about 1 fs, blaming an npn13G2 substrate or collector node. The same deck without the `s_xfer`, and the antenna loop with the `s_xfer` driven by an ideal current step, both ran.
+
+Cause: ngspice 45 with a code model in the circuit forces `trtol=1` and handles its first steps differently. Together with the kit's npn13G2 (self-heating, substrate network) it does not get past the first time point. Turning self-heating off (`selft=0`) removed a NaN warning but not the failure, and Gear integration did not help either.
+
+Fix: the benches record the loop voltage `v(NA2) - v(NA3)` (that is `L_A di/dt`) and filter it in a second circuit built with `circbyline`, where a `filesource` plays the record into the same `s_xfer`. The filter is linear and has no load on the loop, so the result is the same far field.
+
+## The coil node rang for 50 ps instead of making a 15 ps bump
+
+Symptom: with the driver inside the whole circuit, DRVC rose to 2.8 V and stayed high for about 40 ps, while the driver alone on capacitive loads gave a clean 0.3 V bump.
+
+Cause: the coil returned to VCC, and VCC reached the chip only through the 1 nH bond wire. The bond wire sat in series with the coil, so the driver saw nearly 2 nH with a large resonance.
+
+Fix: the driver holds its own VCC short (17 pF damped with 2.5 ohm, and 2 pF almost undamped for the 30 GHz bump), so the coil current closes on chip.
+
+## The coil rang back above V1 when the trigger fell
+
+Symptom: at the trigger's falling edge DRVC dipped by 0.65 V and rang back 0.2 V above its resting level, which lifted DRV and DRVH back to V1 and gave a second, smaller current pulse.
+
+Cause: the coil current came back on as fast as it had gone off, so the falling edge made a negative bump of the same size and the LC ring that followed crossed the thresholds.
+
+Fix: a slow path for the release. The coil-side MOS switch takes its gate from TN through rppd, so the current returns over about 20 ps, and an nMOS driven by TP empties that gate at once for the rising edge. The first value, 800 ohm, was too slow for a 5.2 GHz trigger: the coil current had not come back by the next edge, and every pulse after the first was 20% smaller. 400 ohm settles within the 96 ps low time.
+
+## The dump side of the steering pairs saw 1.76 V
+
+Symptom: the pulse bench printed Vce of 1.76 V for QI2 and 1.73 V for QP2.
+
+Cause: their collectors went to VCC while their emitters sit near 0.3 V when V1 is at its lowest code.
+
+Fix: the dump collectors go to VDD, which also saves 0.8 V times the dumped current. The switch block holds a VDD short of its own for the switched dump current.
+
+## A held copy of DRV for the plateau tail
+
+Symptom: with the plateau pair steered by the squared trigger, its ON edge and the impulse tail's ON edge (DRV crossing V1) were apart by an amount that moved with the code.
+
+Cause: the impulse tail turns on where DRV crosses V1, which moves by several picoseconds across the codes, while the trigger's edge does not move.
+
+Fix: DRVH is a second emitter follower on the coil node whose output holds its peak on the plateau pair's own input capacitance (and 40 fF of MIM), so both pairs see the same rising flank against the same V1 and turn on together at every code. DRVH is reset while the trigger is low.
+
+## The switch current is slower than the steering pairs
+
+Symptom: the current into ANT rises in about 5 ps and its pulse never gets narrower than about 8 ps, even where DRV stays above V1 for only 5 ps.
+
+Cause: the tail current sources are wide MOS devices whose drain capacitance (about 45 fF) is charged through the conducting pair device as the common emitter follows DRV, and DRV's own edges are near 50 mV/ps. The charge adds to the current at the ON edge and takes from it before the OFF edge.
+
+Fix: none yet in the first cut. The td rows that this limits stand in signoff/pending with their figures.
+
+## Every pulse after power-up was too small, for 13 ns
+
+Symptom: in the train from power-up the antenna pulses grew from 0.3 mA to 17 mA over the whole 64 triggers, while the benches that start from the operating point gave full pulses at once.
+
+Cause: one 100 uA diode drove the gates of every current source, about 2 pF in all (the DAC's l=4u unit cells most of it). 100 uA charges that in about 15 ns.
+
+Fix: td_dac mirrors the pin current up by ten into a second diode of the same density, and that 1 mA line (NB) biases every current source. It settles within 2 ns of power-up.
+
+## The supplies rang at 1 GHz after power-up
+
+Symptom: with a 200 ps supply ramp VCC overshot to 2.9 V and VDD rang between 0.5 and 1.75 V for 3 ns.
+
+Cause: the local shorts were 10 to 20 pF each, which with the 1 nH bond wire resonate near 1.1 GHz, inside the trigger band, and their de-Q resistors were too small for that.
+
+Fix: the driver's VCC short is 34 pF (2.5 ohm), the switch's VDD short 17 pF (3 ohm), which with the chain's 11 pF brings both resonances under 0.9 GHz and damps them. The benches ramp the supplies over 1 ns.
+
+## The pulse came one period late
+
+Symptom: at 5.2 GHz the first trigger gave no pulse in its period and every later period held the previous trigger's pulse.
+
+Cause: the trigger chain takes about 210 ps at tt, more than a 5.2 GHz period. Its stages are near 25 ps each, which is what sg13_lv inverters give at this fanout.
+
+Fix: nothing in the circuit, because the latency does not matter to the transmitter. The bench figures look for each trigger's pulse in its own period moved by the latency measured on the first trigger, and the single-trigger benches run 460 ps.
