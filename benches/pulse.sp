@@ -67,6 +67,7 @@ foreach setting a0_on b31_on b31_off
   circbyline .model bandpass s_xfer(num_coeff=[6.4516 0 0] den_coeff=[1 3.5921 8.4516 3.5921 1] int_ic=[0 0 0 0] denormalized_freq=5.4413e11)
   circbyline .end
   tran 0.2p $ffspan 0 0.5p
+  linearize v(vff)
   let shifted = time + $ffstart
   setscale shifted
   let time = shifted

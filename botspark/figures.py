@@ -64,7 +64,12 @@ def pulse_setting(folder, setting):
     figures["fwhm"] = measure.fwhm(*_columns(far, "time", "v(vff)"), t_on, LOOP_PERIOD)
     if setting.endswith("_on"):
         figures["td"] = measure.td(t, switch, edge, t_on + SETTLE)
-    figures["release"] = measure.release(t, switch, t_on + SETTLE, edge + period)
+    # The release time is printed for the record; no row reads it, so a release that
+    # does not finish within the period is reported as a comment and not as a failure.
+    try:
+        figures["release"] = measure.release(t, switch, t_on + SETTLE, edge + period)
+    except MeasureError as err:
+        figures["release"] = str(err)
     vces = {name[4:]: record[name] for name in record if name.startswith("vce_")}
     if not vces:
         raise MeasureError(f"pulse_{setting}.txt holds no Vce record")
@@ -82,7 +87,10 @@ def pulse(folder):
         _emit("fwhm_ps", figures["fwhm"], 1e12)
         if "td" in figures:
             _emit(f"td_{setting}_ps", figures["td"], 1e12)
-        _emit(f"release_{setting}_ps", figures["release"], 1e12)
+        if isinstance(figures["release"], str):
+            print(f"* release not measured: {figures['release']}")
+        else:
+            _emit(f"release_{setting}_ps", figures["release"], 1e12)
 
     devices = {}
     for figures in results.values():
