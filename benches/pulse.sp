@@ -2,7 +2,9 @@ botspark pulse bench: whole circuit, four triggers at ftrig_ghz, A0 and B31 with
 
 .param ftrig_ghz=5.2
 .param tfirst=100p ntrig=4 code=0 rng=0 offen=1 powerup=0
-.csparam tstop={10p*ceil((tfirst + 4n/ftrig_ghz + 400p)/10p)}
+* tstop is kept off the 0.1 ps grid: ngspice 45 stopped with 'timestep too small' exactly
+* at a tstop that the 0.5 ps maximum step divides
+.csparam tstop={10p*ceil((tfirst + 4n/ftrig_ghz + 400p)/10p) + 3.3p}
 .csparam tff0={tfirst + 3n/ftrig_ghz + 100p} tffspan=400p
 .include benches/fixture.sp
 .include cells/botspark.sp

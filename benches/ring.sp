@@ -2,7 +2,9 @@ botspark ring bench: far-field ringing with the OFF edge on and off, eight codes
 
 .param ftrig_ghz=5.0
 .param tfirst=60p ntrig=1 code=0 rng=0 offen=1 powerup=0
-.csparam tstop=460p
+* tstop is kept off the 0.1 ps grid: ngspice 45 stopped with 'timestep too small' exactly
+* at a tstop that the 0.5 ps maximum step divides
+.csparam tstop=463.3p
 .csparam tff0={tfirst + 100p} tffspan=360p
 .include benches/fixture.sp
 .include cells/botspark.sp

@@ -2,7 +2,9 @@ botspark train bench: whole circuit from power-up, 64 triggers at 5 GHz from 3 n
 
 .param ftrig_ghz=5.0
 .param tfirst=3n ntrig=64 code=16 rng=1 offen=1 powerup=1
-.csparam tstop={tfirst + 64n/ftrig_ghz + 400p}
+* tstop is kept off the 0.1 ps grid: ngspice 45 stopped with 'timestep too small' exactly
+* at a tstop that the 0.5 ps maximum step divides
+.csparam tstop={tfirst + 64n/ftrig_ghz + 403.3p}
 .include benches/fixture.sp
 * the 16 ns train stops with 'timestep too small' at reltol=1e-3
 .option reltol=1e-4

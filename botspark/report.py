@@ -31,6 +31,45 @@ def table(report, limits):
     return "\n".join(lines)
 
 
+TYPICAL = [
+    ("function_tt", "train", "pulses_ok", min),
+    ("function_corners", "pulse", "pulses_ok", min),
+    ("peak_current", "pulse", "ipeak_ma", min),
+    ("rise", "pulse", "rise_ps", max),
+    ("fwhm", "pulse", "fwhm_ps", max),
+    ("ringing", "ring", "supp_db", max),
+    ("vce", "pulse", "vce_max_v", max),
+    ("power", "train", "power_mw", max),
+    ("td_a_low", "td", "a_lo_ps", max),
+    ("td_a_high", "td", "a_hi_ps", min),
+    ("td_b_low", "td", "b_lo_ps", max),
+    ("td_b_high", "td", "b_hi_ps", min),
+    ("td_step_max", "td", "step_max_ps", max),
+    ("td_monotonic", "td", "step_min_ps", min),
+]
+
+
+def printed(spec, bench):
+    """Figures printed by the typical runs of one bench: name -> values."""
+    values = {}
+    for log in sorted(spec.glob(f"{bench}/tt*/post.log")):
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            if value:
+                values.setdefault(name.strip(), []).append(float(value))
+    return values
+
+
+def typical_table(spec, limits):
+    rows = {row["name"]: row for row in limits["spec"]}
+    lines = ["| Row | Limit | Typical figure (schematic) |", "|---|---|---|"]
+    for name, bench, figure, pick in TYPICAL:
+        values = printed(spec, bench).get(figure)
+        text = f"{pick(values):.4g}" if values else "no value"
+        lines.append(f"| {name} | {limit_text(rows[name])} | {text} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     report_path = Path(argv[0] if argv else "build/signoff/botspark/report.json")
@@ -43,7 +82,11 @@ def main(argv=None):
         return 1
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    readme.write_text(f"{head}{BEGIN}\n{table(report, limits)}\n{END}{tail}")
+    spec = report_path.parent / "spec"
+    body = (f"At typical (tt, both trigger rates):\n\n{typical_table(spec, limits)}\n\n"
+            f"Every corner, as signoff judged it (the status is signoff's own; every row that is "
+            f"not met is in signoff/pending):\n\n{table(report, limits)}")
+    readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
     return 0
 
 

@@ -22,14 +22,15 @@ stands in ``signoff/pending``.
        td by 0.04 to 0.08 ps per 10 mV, far short of 4 ps per range.
      - high
      - Fixed tails steered against V1; td is the width of DRV's peaked waveform
-       above V1.
-     - ``make td-v1`` (td, I_on and OFF level against V1), td rows
+       above V1. td follows V1 monotonically at about 11 ps/V, a third of the
+       planned slope, so the ranges are narrower than specified.
+     - ``make td-v1`` (td, switch-current peak and OFF level against V1), td rows
    * - R2
      - The 12 dB ringing row needs a nearly bare ANT; 16 fF limits any shape to
        about 7 dB.
      - high
      - ANT capacitance kept to Q2 (Nx=8) and 4 fF of wire. The row stays binding.
-     - ring row at every corner (pending, below 0 dB in the first cut)
+     - ring row at every corner (pending, 3.2 dB at tt in the first cut)
    * - R3
      - An early OFF edge in range A lifts ANT above VCCA and Q2 past 1.5 V.
      - high
@@ -126,12 +127,14 @@ stands in ``signoff/pending``.
        V1.
      - high
      - Still open: there is no clamp of DRV to V1 yet, and at tt the pair keeps
-       about 0.35 V at the peak.
-     - vce row and pulse bench at ss_cold (pending)
+       about 0.35 V at the peak. At ss_cold the driver gives no pulse at all yet.
+     - vce row and pulse bench at ss_cold; pending row steering_headroom
    * - S3
      - Capacitor-coupled driver inputs have no idle state, and td was seen only
        on the first pulse.
      - medium
      - Fixed for the idle state: the driver is DC coupled. The td of the last
-       pulse is printed by the pulse bench at 1.0 and 5.2 GHz.
-     - pulse bench (td of the last pulse per setting), driver-op run
+       pulse is printed by the pulse bench at 1.0 and 5.2 GHz, and it does move
+       with the rate (B31 at tt: 11.75 and 13.32 ps), so this part is still open.
+     - pulse bench (td of the last pulse per setting), driver-op run; pending
+       row td_rate

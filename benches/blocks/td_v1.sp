@@ -1,7 +1,9 @@
 td against V1: driver and switch with V1 from the bench, one trigger from the operating point
 
 .param vset=1.3 ftrig_ghz=5.0 tfirst=60p
-.csparam tstop=460p
+* tstop is kept off the 0.1 ps grid: ngspice 45 stopped with 'timestep too small' exactly
+* at a tstop that the 0.5 ps maximum step divides
+.csparam tstop=463.3p
 VCC VCC 0 {vcc}
 VCCA VCCA 0 {vcc}
 VDD VDD 0 {vdd}
