@@ -105,7 +105,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make
 
 ## Bench CPU time
 
-The time of each bench's ngspice runs in one `signoff run`, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` also prints after the run). Every ngspice run is single-threaded and signoff runs up to eight at once, so the whole run took about 8 minutes of wall time on 8 cores.
+The time of each bench's ngspice runs in one `signoff run`, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` also prints after the run). Every ngspice run is single-threaded and signoff runs up to eight at once, so the whole run took about 8 minutes of wall time on 8 cores. The table below is from the full run made on an 8-core machine before this version landed; CI prints the same table for its own run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|

@@ -40,7 +40,7 @@ Symptom: with the plateau pair steered by the squared trigger, its ON edge and t
 
 Cause: the impulse tail turns on where DRV crosses V1, which moves by several picoseconds across the codes, while the trigger's edge does not move.
 
-Fix: DRVH is a second emitter follower on the coil node whose output holds its peak on the plateau pair's own input capacitance (and 40 fF of MIM), so both pairs see the same rising flank against the same V1 and turn on together at every code. DRVH is reset while the trigger is low.
+Fix: DRVH is a second emitter follower on the coil node whose output holds its peak on the plateau pair's own input capacitance, so both pairs see the same rising flank against the same V1 and turn on together at every code. DRVH is reset while the trigger is low. A 40 fF MIM hold capacitor was tried first and removed, because the reset then took so long that at 5.2 GHz the plateau was still on at the next trigger.
 
 ## The switch current is slower than the steering pairs
 
