@@ -29,6 +29,25 @@ def _emit(name, value, unit_scale=1.0):
     print(f"{name} = {value * unit_scale:.6g}")
 
 
+class NotMeasured(str):
+    """Why a figure of a run could not be measured, printed as a comment."""
+
+
+def _attempt(compute):
+    """A figure, or the reason it could not be measured when the run holds no pulse to measure."""
+    try:
+        return compute()
+    except MeasureError as err:
+        return NotMeasured(str(err))
+
+
+def _emit_or_say(name, value, unit_scale=1.0):
+    if isinstance(value, NotMeasured):
+        print(f"* {name} not measured: {value}")
+    else:
+        _emit(name, value, unit_scale)
+
+
 def response_periods(record):
     """Trigger periods moved by the latency from trigger to switch current, and the period.
 
@@ -42,38 +61,45 @@ def response_periods(record):
     if edges.size < 2:
         raise MeasureError("need at least two trigger edges")
     period = float(np.median(np.diff(edges)))
-    t_on = measure.on_edge(t, switch, edges[0], min(edges[0] + LATENCY_MAX, t[-1]))
-    start = edges + max(t_on - edges[0] - GUARD, 0.0)
+    # With no switch current at all there is no latency to find, and no pulse either.
+    t_on = _attempt(lambda: measure.on_edge(t, switch, edges[0], min(edges[0] + LATENCY_MAX, t[-1])))
+    latency = 0.0 if isinstance(t_on, NotMeasured) else max(t_on - edges[0] - GUARD, 0.0)
+    start = edges + latency
     return start[start + period <= t[-1]], period
 
 
 def pulse_setting(folder, setting):
-    """Figures of one pulse-bench setting, on its last trigger."""
+    """Figures of one pulse-bench setting, on its last trigger.
+
+    A figure that needs a pulse (rise, FWHM, td, release) is reported as not measured
+    when the run holds none, so the rows that can still be judged (pulses, peak, Vce)
+    keep their values.
+    """
     record = measure.load_wrdata(folder / f"pulse_{setting}.txt")
     far = measure.load_wrdata(folder / f"ff_{setting}.txt")
     t, current, switch = _columns(record, "time", "i(vma)", "i(vms)")
+    t_far, field = _columns(far, "time", "v(vff)")
+    vces = {name[4:]: record[name] for name in record if name.startswith("vce_")}
+    if not vces:
+        raise MeasureError(f"pulse_{setting}.txt holds no Vce record")
     edges, period = response_periods(record)
+    if edges.size == 0:
+        raise MeasureError(f"pulse_{setting}.txt holds no whole trigger period")
     edge = edges[-1]
 
     figures = {
         "pulses_ok": measure.pulses_ok(t, current, edges, period),
         "ipeak": measure.ipeak(t, current, edge, edge + period),
-        "rise": measure.rise(t, current, edge, edge + 0.5 * period),
+        "rise": _attempt(lambda: measure.rise(t, current, edge, edge + 0.5 * period)),
+        "vce_each": {name: float(np.max(v)) for name, v in vces.items()},
     }
-    t_on = measure.on_edge(t, switch, edge, edge + 0.5 * period)
-    figures["fwhm"] = measure.fwhm(*_columns(far, "time", "v(vff)"), t_on, LOOP_PERIOD)
-    if setting.endswith("_on"):
-        figures["td"] = measure.td(t, switch, edge, t_on + SETTLE)
-    # The release time is printed for the record; no row reads it, so a release that
-    # does not finish within the period is reported as a comment and not as a failure.
-    try:
-        figures["release"] = measure.release(t, switch, t_on + SETTLE, edge + period)
-    except MeasureError as err:
-        figures["release"] = str(err)
-    vces = {name[4:]: record[name] for name in record if name.startswith("vce_")}
-    if not vces:
-        raise MeasureError(f"pulse_{setting}.txt holds no Vce record")
-    figures["vce_each"] = {name: float(np.max(v)) for name, v in vces.items()}
+    t_on = _attempt(lambda: measure.on_edge(t, switch, edge, edge + 0.5 * period))
+    if isinstance(t_on, NotMeasured):
+        figures["fwhm"] = figures["td"] = figures["release"] = t_on
+        return figures
+    figures["fwhm"] = _attempt(lambda: measure.fwhm(t_far, field, t_on, LOOP_PERIOD))
+    figures["td"] = _attempt(lambda: measure.td(t, switch, edge, t_on + SETTLE))
+    figures["release"] = _attempt(lambda: measure.release(t, switch, t_on + SETTLE, edge + period))
     return figures
 
 
@@ -83,14 +109,11 @@ def pulse(folder):
         print(f"* setting {setting}")
         _emit("pulses_ok", figures["pulses_ok"])
         _emit("ipeak_ma", figures["ipeak"], 1e3)
-        _emit("rise_ps", figures["rise"], 1e12)
-        _emit("fwhm_ps", figures["fwhm"], 1e12)
-        if "td" in figures:
-            _emit(f"td_{setting}_ps", figures["td"], 1e12)
-        if isinstance(figures["release"], str):
-            print(f"* release not measured: {figures['release']}")
-        else:
-            _emit(f"release_{setting}_ps", figures["release"], 1e12)
+        _emit_or_say("rise_ps", figures["rise"], 1e12)
+        _emit_or_say("fwhm_ps", figures["fwhm"], 1e12)
+        if setting.endswith("_on"):
+            _emit_or_say(f"td_{setting}_ps", figures["td"], 1e12)
+        _emit_or_say(f"release_{setting}_ps", figures["release"], 1e12)
 
     devices = {}
     for figures in results.values():
@@ -103,7 +126,14 @@ def pulse(folder):
     _emit("vce_max_v", value)
 
     high, low = results["b31_on"], results["b31_off"]
-    _emit("mode_match_pct", measure.mode_match(high["ipeak"], high["rise"], low["ipeak"], low["rise"]))
+    _emit_or_say("mode_match_pct", _attempt(
+        lambda: measure.mode_match(high["ipeak"], _measured(high["rise"]), low["ipeak"], _measured(low["rise"]))))
+
+
+def _measured(value):
+    if isinstance(value, NotMeasured):
+        raise MeasureError(value)
+    return value
 
 
 def first_switch_edge(path):
@@ -161,17 +191,17 @@ def train(folder):
     half = edges.size // 2
     _emit("power_mw", measure.mean_power(t, power, edges[half], edges[-1] + period), 1e3)
 
-    # drift from the first to the last pulse
-    first = [measure.ipeak(t, current, edges[0], edges[0] + period)]
-    last = [measure.ipeak(t, current, edges[-1], edges[-1] + period)]
-    if first[0] < PULSE_THRESHOLD:
-        raise MeasureError(f"the first trigger gave no pulse ({first[0] * 1e3:.3g} mA), so there is no drift to measure")
-    for edge, store in ((edges[0], first), (edges[-1], last)):
-        t_on = measure.on_edge(t, switch, edge, edge + 0.5 * period)
-        store.append(measure.td(t, switch, edge, t_on + SETTLE))
-    _emit("ipeak_first_ma", first[0], 1e3)
-    _emit("ipeak_drift_pct", 100 * (last[0] - first[0]) / first[0])
-    _emit("td_drift_ps", last[1] - first[1], 1e12)
+    # drift from the first to the last pulse, printed for the record
+    first = measure.ipeak(t, current, edges[0], edges[0] + period)
+    last = measure.ipeak(t, current, edges[-1], edges[-1] + period)
+    if first < PULSE_THRESHOLD:
+        print(f"* drift not measured: the first trigger gave no pulse ({first * 1e3:.3g} mA)")
+        return
+    tds = [measure.td(t, switch, edge, measure.on_edge(t, switch, edge, edge + 0.5 * period) + SETTLE)
+           for edge in (edges[0], edges[-1])]
+    _emit("ipeak_first_ma", first, 1e3)
+    _emit("ipeak_drift_pct", 100 * (last - first) / first)
+    _emit("td_drift_ps", tds[1] - tds[0], 1e12)
 
 
 def td_v1(folder):
@@ -200,8 +230,14 @@ def ring(folder):
             t_on[mode] = first_switch_edge(folder / f"ring_{code}_{mode}.txt")[3]
         high = _columns(measure.load_wrdata(folder / f"ff_{code}_on.txt"), "time", "v(vff)")
         low = _columns(measure.load_wrdata(folder / f"ff_{code}_off.txt"), "time", "v(vff)")
-        suppression[code] = measure.ringing_db(*high, *low, t_on["on"], t_on["off"], LOOP_PERIOD)
-        _emit(f"supp_{code}_db", suppression[code])
+        # A code whose far field has no main lobe (no pulse formed) cannot be trimmed to.
+        value = _attempt(lambda: measure.ringing_db(*high, *low, t_on["on"], t_on["off"], LOOP_PERIOD))
+        _emit_or_say(f"supp_{code}_db", value)
+        if not isinstance(value, NotMeasured):
+            suppression[code] = value
+    if not suppression:
+        print("* supp_db not measured: no code gave a far-field main lobe")
+        return
     code, best = measure.worst(suppression, "max")
     print(f"* best code {code}")
     _emit("supp_db", best)

@@ -264,6 +264,42 @@ def test_train(tmp_path, capsys):
         "ipeak_first_ma": 30.0, "ipeak_drift_pct": -10.0, "td_drift_ps": 0.5}, abs=0.01)
 
 
+def test_train_with_no_first_pulse_keeps_the_rows(tmp_path, capsys):
+    train_bench(tmp_path, missing=(0,))
+    code, out, err = run(capsys, "train", tmp_path)
+    assert code == 0, err
+    assert "* drift not measured: the first trigger gave no pulse" in out
+    values = sections(out)[""]
+    assert values["pulses_ok"] == 5 and values["power_mw"] == pytest.approx(40.0, abs=0.01)
+    assert "ipeak_drift_pct" not in out
+
+
+def test_pulse_setting_without_a_pulse_keeps_the_rows_it_can(tmp_path, capsys):
+    pulse_bench(tmp_path)
+    # no switch current and a small antenna current, as at a corner where the driver does not fire
+    def quiet(columns):
+        columns["i(vms)"] = np.zeros(columns["time"].size)
+        columns["i(vma)"] = 1e-4 * np.ones(columns["time"].size)
+    edit(tmp_path / "pulse_a0_on.txt", quiet)
+    code, out, err = run(capsys, "pulse", tmp_path)
+    assert code == 0, err
+    block = out.split("* setting a0_on")[1].split("* setting b31_on")[0]
+    assert "pulses_ok = 0" in block and "ipeak_ma = 0.1" in block
+    for name in ("rise_ps", "fwhm_ps", "td_a0_on_ps"):
+        assert f"* {name} not measured:" in block
+    assert "vce_max_v = " in out
+
+
+def test_ring_code_without_a_lobe_is_left_out(tmp_path, capsys):
+    ring_bench(tmp_path, RING_BEST_FIRST)
+    edit(tmp_path / "ff_a0_on.txt", lambda columns: columns.update({"v(vff)": -np.abs(columns["v(vff)"])}))
+    code, out, err = run(capsys, "ring", tmp_path)
+    assert code == 0, err
+    assert "* supp_a0_db not measured:" in out
+    best = max((value for code, value in RING_BEST_FIRST.items() if code != "a0"))
+    assert f"supp_db = {20 * np.log10(best):.6g}" in out
+
+
 @pytest.mark.parametrize("ratios, best", [(RING_BEST_FIRST, "a0"), (RING_BEST_LAST, "b31")])
 def test_ring(tmp_path, capsys, ratios, best):
     ring_bench(tmp_path, ratios)
@@ -338,7 +374,6 @@ def intact(tmp_path_factory):
     pytest.param("train", drop("train.txt", "psupply"), id="train-no-psupply"),
     pytest.param("ring", drop("ring_a0_on.txt", "v(trig)"), id="ring-no-v(trig)"),
     pytest.param("td_v1", lambda folder: [path.unlink() for path in folder.glob("tdv1_*.txt")], id="td_v1-no-files"),
-    pytest.param("train", lambda folder: train_bench(folder, missing=(0,)), id="train-first-pulse-missed"),
 ])
 def test_broken(tmp_path, capsys, intact, bench, damage):
     shutil.copytree(intact(bench), tmp_path, dirs_exist_ok=True)
