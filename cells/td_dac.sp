@@ -27,7 +27,7 @@ XIPRANGE EN_RANGE RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p p
 XINRANGE EN_RANGE RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * unit cells, one instance each so every unit draws its own mismatch
-* w=0.7u l=4u gives about 6.5 uA from the bias line
+* w=0.7u l=4u gives about 9.8 uA from NB, 4.2 mV per unit on 430 ohm; l=4u for matching (tdmsb bench)
 * TD4, 16 units
 XMUTD4_0 UTD4_0 NB VSS VSS sg13_lv_nmos w=0.7u l=4u ng=1 ad=0.21p as=0.21p pd=2u ps=2u
 XMSTD4_0 NS EN_TD4 UTD4_0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u

@@ -43,12 +43,12 @@ Every corner, as signoff judged it (the status is signoff's own; every row that 
 | Row | Limit | Worst figure (schematic) | Status |
 |---|---|---|---|
 | function_tt | >= 64 pulses of 64 | 64 pulses of 64 (at least 64) at tt | pass |
-| function_corners | >= 4 pulses of 4 | 2 of 10 runs gave no value: at ss_hot ftrig_ghz=5.2, the post of bench pulse exited with 1: figures: pulse: no rise above the base in [8.523e-10, 9.484e-10] | error |
-| peak_current | >= 20 mA | 2 of 10 runs gave no value: at ss_hot ftrig_ghz=5.2, the post of bench pulse exited with 1: figures: pulse: no rise above the base in [8.523e-10, 9.484e-10] | error |
-| rise | <= 4 ps | 2 of 10 runs gave no value: at ss_hot ftrig_ghz=5.2, the post of bench pulse exited with 1: figures: pulse: no rise above the base in [8.523e-10, 9.484e-10] | error |
-| fwhm | <= 6 ps | 2 of 10 runs gave no value: at ss_hot ftrig_ghz=5.2, the post of bench pulse exited with 1: figures: pulse: no rise above the base in [8.523e-10, 9.484e-10] | error |
-| ringing | >= 12 dB | 1 of 5 runs gave no value: at ss_cold, the post of bench ring exited with 1: figures: ring: no positive lobe in [3.646e-10, 3.743e-10] | error |
-| vce | <= 1.5 V | 2 of 10 runs gave no value: at ss_hot ftrig_ghz=5.2, the post of bench pulse exited with 1: figures: pulse: no rise above the base in [8.523e-10, 9.484e-10] | error |
+| function_corners | >= 4 pulses of 4 | 0 pulses of 4 (at least 4) at ss_hot ftrig_ghz=1.0 | fail |
+| peak_current | >= 20 mA | 1.13482 mA (at least 20) at ss_cold ftrig_ghz=5.2 | fail |
+| rise | <= 4 ps | 1 of 10 runs gave no value: at ss_hot ftrig_ghz=5.2, no line 'rise_ps = number' was printed (only: pulses_ok, ipeak_ma, vce_q2_v, vce_q3_v, vce_q4_v, vce_qe1_v, vce_qe2_v, vce_qi1_v and 5 more) | fail |
+| fwhm | <= 6 ps | 1 of 10 runs gave no value: at ss_hot ftrig_ghz=5.2, no line 'fwhm_ps = number' was printed (only: pulses_ok, ipeak_ma, vce_q2_v, vce_q3_v, vce_q4_v, vce_qe1_v, vce_qe2_v, vce_qi1_v and 5 more) | fail |
+| ringing | >= 12 dB | -1.10078 dB (at least 12) at ff_hot | fail |
+| vce | <= 1.5 V | 1.66861 V (at most 1.5) at ff_cold ftrig_ghz=5.2 | fail |
 | power | <= 50 mW | 56.6022 mW (at most 50) at tt | fail |
 | td_a_low | <= 7 ps | 18.6251 ps (at most 7) at ss_hot | fail |
 | td_a_high | >= 10 ps | 11.3915 ps (at least 10) at tt | pass |
@@ -109,9 +109,9 @@ The time of each bench's ngspice runs in one `signoff run`, summed over corners,
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| pulse | 11 | 22.5 |
-| ring | 5 | 11.5 |
-| td | 5 | 5.5 |
-| tdmsb | 16 | 8.9 |
-| train | 1 | 2.5 |
-| all | 38 | 51.0 |
+| pulse | 11 | 21.8 |
+| ring | 5 | 10.1 |
+| td | 5 | 4.9 |
+| tdmsb | 16 | 7.7 |
+| train | 1 | 2.6 |
+| all | 38 | 47.1 |
