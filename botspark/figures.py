@@ -98,7 +98,8 @@ def pulse_setting(folder, setting):
         figures["fwhm"] = figures["td"] = figures["release"] = t_on
         return figures
     figures["fwhm"] = _attempt(lambda: measure.fwhm(t_far, field, t_on, LOOP_PERIOD))
-    figures["td"] = _attempt(lambda: measure.td(t, switch, edge, t_on + SETTLE))
+    if setting.endswith("_on"):
+        figures["td"] = _attempt(lambda: measure.td(t, switch, edge, t_on + SETTLE))
     figures["release"] = _attempt(lambda: measure.release(t, switch, t_on + SETTLE, edge + period))
     return figures
 

@@ -63,8 +63,9 @@ def printed(spec, bench):
 def typical_table(spec, limits):
     rows = {row["name"]: row for row in limits["spec"]}
     lines = ["| Row | Limit | Typical figure (schematic) |", "|---|---|---|"]
+    logs = {bench: printed(spec, bench) for bench in {bench for _, bench, _, _ in TYPICAL}}
     for name, bench, figure, pick in TYPICAL:
-        values = printed(spec, bench).get(figure)
+        values = logs[bench].get(figure)
         text = f"{pick(values):.4g}" if values else "no value"
         lines.append(f"| {name} | {limit_text(rows[name])} | {text} |")
     return "\n".join(lines)
