@@ -73,3 +73,27 @@ Symptom: at 5.2 GHz the first trigger gave no pulse in its period and every late
 Cause: the trigger chain takes about 210 ps at tt, more than a 5.2 GHz period. Its stages are near 25 ps each, which is what sg13_lv inverters give at this fanout.
 
 Fix: nothing in the circuit, because the latency does not matter to the transmitter. The bench figures look for each trigger's pulse in its own period moved by the latency measured on the first trigger, and the single-trigger benches run 460 ps.
+
+## Records with repeated time points
+
+Symptom: the figures rejected some records with "time does not increase", first in the train and then in the 1.0 GHz pulse runs and their far-field records.
+
+Cause: ngspice can write the same time point twice around breakpoints, and the loader refuses such a record as garbled.
+
+Fix: every deck runs `linearize` onto its 0.2 ps (train 0.5 ps) output step before `wrdata`; the loader stays strict.
+
+## The transient stopped at its last point
+
+Symptom: some pulse runs (ff_hot at 1.0 GHz, for one) ended with "timestep too small" exactly at tstop.
+
+Cause: not found. It went away when tstop was moved off the grid that the 0.5 ps maximum step divides, and came back at such a tstop.
+
+Fix: every deck's tstop carries an extra 3.3 ps.
+
+## The driver tail gets only two thirds of its current
+
+Symptom: the tail sized for 9.5 mA carries about 6 mA at tt and 4 mA at ss_cold, and the slow corners give no pulse at all.
+
+Cause: the MOS switches take most of VDD as gate drive, which leaves the tail 0.13 V at tt and 0.07 V at ss_cold (`make driver-op`).
+
+Fix: none yet. The rows it costs stand in signoff/pending for the corner work.
