@@ -8,13 +8,14 @@ botspark pulse bench: whole circuit, four triggers at ftrig_ghz, A0 and B31 with
 .csparam tff0={tfirst + 3n/ftrig_ghz + 100p} tffspan=400p
 .include benches/fixture.sp
 .include cells/botspark.sp
+.include benches/stress.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set numdgt=12
 
-save v(trig) i(vma) i(vms) v(na2) v(na3) v(ant) v(vcc) v(vdd) v(xdut.xsw.x) v(xdut.xsw.ei) v(xdut.xsw.ep) v(xdut.xdrv.drvc) v(xdut.xdrv.e3) v(xdut.xdrv.vdump) v(xdut.xdrv.e4) v(xdut.drv) v(xdut.drvh) v(xdut.xdac.ref)
+set filetype=binary
 
 * settings a0_on, b31_on, b31_off
 set codes = ( 0 31 31 )
@@ -28,25 +29,16 @@ foreach setting a0_on b31_on b31_off
   alterparam rng = $ranges[$index]
   alterparam offen = $offs[$index]
   reset
+  * the .save lines of the stress include outlive a reset, a save command does not
+  save v(trig) i(vma) i(vms) v(na2) v(na3)
   tran 0.2p $&tstop 0 0.5p
-
-  * Vce of every npn13G2
-  let vce_q2 = v(ant) - v(xdut.xsw.x)
-  let vce_qi1 = v(xdut.xsw.x) - v(xdut.xsw.ei)
-  let vce_qi2 = v(vdd) - v(xdut.xsw.ei)
-  let vce_qp1 = v(xdut.xsw.x) - v(xdut.xsw.ep)
-  let vce_qp2 = v(vdd) - v(xdut.xsw.ep)
-  let vce_q3 = v(xdut.xdrv.drvc) - v(xdut.xdrv.e3)
-  let vce_q4 = v(xdut.xdrv.vdump) - v(xdut.xdrv.e4)
-  let vce_qe1 = v(vcc) - v(xdut.drv)
-  let vce_qe2 = v(vcc) - v(xdut.drvh)
-  let vce_qr = v(vcc) - v(xdut.xdac.ref)
+  write stress_{$setting}.raw
 
   let vla = v(na2) - v(na3)
   * onto the 0.2 ps grid, because breakpoints can leave repeated time points
-  linearize v(trig) i(vma) i(vms) vla vce_q2 vce_qi1 vce_qi2 vce_qp1 vce_qp2 vce_q3 vce_q4 vce_qe1 vce_qe2 vce_qr
+  linearize v(trig) i(vma) i(vms) vla
   set wr_vecnames
-  wrdata pulse_{$setting}.txt v(trig) i(vma) i(vms) vla vce_q2 vce_qi1 vce_qi2 vce_qp1 vce_qp2 vce_q3 vce_q4 vce_qe1 vce_qe2 vce_qr
+  wrdata pulse_{$setting}.txt v(trig) i(vma) i(vms) vla
   unset wr_vecnames
   wrdata vla_{$setting}.txt vla
 end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from botspark import measure
+from botspark import measure, stress
 from botspark.measure import MeasureError
 
 LOOP_PERIOD = 9.7e-12
@@ -79,9 +79,6 @@ def pulse_setting(folder, setting):
     far = measure.load_wrdata(folder / f"ff_{setting}.txt")
     t, current, switch = _columns(record, "time", "i(vma)", "i(vms)")
     t_far, field = _columns(far, "time", "v(vff)")
-    vces = {name[4:]: record[name] for name in record if name.startswith("vce_")}
-    if not vces:
-        raise MeasureError(f"pulse_{setting}.txt holds no Vce record")
     edges, period = response_periods(record)
     if edges.size == 0:
         raise MeasureError(f"pulse_{setting}.txt holds no whole trigger period")
@@ -91,12 +88,13 @@ def pulse_setting(folder, setting):
         "pulses_ok": measure.pulses_ok(t, current, edges, period),
         "ipeak": measure.ipeak(t, current, edge, edge + period),
         "rise": _attempt(lambda: measure.rise(t, current, edge, edge + 0.5 * period)),
-        "vce_each": {name: float(np.max(v)) for name, v in vces.items()},
     }
+    figures.update(stress_of(folder / f"stress_{setting}.raw"))
     t_on = _attempt(lambda: measure.on_edge(t, switch, edge, edge + 0.5 * period))
     if isinstance(t_on, NotMeasured):
-        figures["fwhm"] = figures["td"] = figures["release"] = t_on
+        figures["fwhm"] = figures["td"] = figures["release"] = figures["switch_edge"] = t_on
         return figures
+    figures["switch_edge"] = _attempt(lambda: measure.rise(t, switch, edge, edge + 0.5 * period))
     figures["fwhm"] = _attempt(lambda: measure.fwhm(t_far, field, t_on, LOOP_PERIOD))
     if setting.endswith("_on"):
         figures["td"] = _attempt(lambda: measure.td(t, switch, edge, t_on + SETTLE))
@@ -115,20 +113,94 @@ def pulse(folder):
         if setting.endswith("_on"):
             _emit_or_say(f"td_{setting}_ps", figures["td"], 1e12)
         _emit_or_say(f"release_{setting}_ps", figures["release"], 1e12)
+        _emit_or_say(f"switch_edge_{setting}_ps", figures["switch_edge"], 1e12)
+        for name, value in figures["levels"].items():
+            _emit(f"{name}_{setting}_v", value)
 
-    devices = {}
-    for figures in results.values():
-        for name, value in figures["vce_each"].items():
-            devices[name] = max(devices.get(name, -np.inf), value)
+    devices = _largest_vce(results.values())
     for name, value in sorted(devices.items()):
         _emit(f"vce_{name}_v", value)
     name, value = measure.worst(devices, "max")
     print(f"* largest Vce in {name}")
     _emit("vce_max_v", value)
 
+    setting = max(results, key=lambda key: results[key]["mos_v"][1])
+    print(f"* largest sg13_lv terminal voltage in {results[setting]['mos_v'][0]}, setting {setting}")
+    _emit("mos_v_max_v", results[setting]["mos_v"][1])
+
     high, low = results["b31_on"], results["b31_off"]
     _emit_or_say("mode_match_pct", _attempt(
         lambda: measure.mode_match(high["ipeak"], _measured(high["rise"]), low["ipeak"], _measured(low["rise"]))))
+
+
+def stress_of(path):
+    """Largest Vce of each HBT and the largest sg13_lv terminal voltage in one raw record."""
+    record = measure.load_raw(path)
+    nodes = {name[2:-1]: wave for name, wave in record.items() if name.startswith("v(")}
+    hbts = stress.devices_in(kind="hbt")
+    vces = measure.hbt_vce(nodes, hbts)
+    steering = {name: nets for name, nets in hbts if _short(name) in STEERING}
+    if len(steering) != len(STEERING):
+        raise MeasureError(f"steering devices {', '.join(STEERING)} not all in the stress include")
+    emitters = np.concatenate([nodes[nets[2]] for nets in steering.values()])
+    return {
+        "vce_each": {_short(name): float(np.max(vce)) for name, vce in vces.items()},
+        "mos_v": measure.terminal_voltage_max(nodes, stress.devices_in(kind="device")),
+        "levels": {"ce_min": float(np.min(emitters)), "ce_max": float(np.max(emitters)),
+                   "steer_vce_min": float(min(np.min(vces[name]) for name in steering))},
+    }
+
+
+# the ANT-side devices of the impulse and plateau steering pairs
+STEERING = ("xsw_xqi1", "xsw_xqp1")
+
+
+def _short(path):
+    """Device path without the top instance, as a figure name: xdut.xsw.xq2 -> xsw_xq2."""
+    return path.split(".", 1)[-1].replace(".", "_")
+
+
+def _largest_vce(results):
+    """Largest Vce of each device over several settings."""
+    devices = {}
+    for figures in results:
+        for name, value in figures["vce_each"].items():
+            devices[name] = max(devices.get(name, -np.inf), value)
+    return devices
+
+
+CORE_SETTINGS = ("a0_on", "b31_off")
+CORE_BLOCKS = (("xdrv", "driver"), ("xsw", "switch"))
+
+
+def core(folder):
+    """Largest Vce over the drawn driver's and switch's HBTs, and the least peak antenna current."""
+    results = {}
+    for setting in CORE_SETTINGS:
+        record = measure.load_wrdata(folder / f"core_{setting}.txt")
+        t, current = _columns(record, "time", "i(vma)")
+        edges, period = response_periods(record)
+        if edges.size == 0:
+            raise MeasureError(f"core_{setting}.txt holds no whole trigger period")
+        results[setting] = {"ipeak": measure.ipeak(t, current, edges[-1], edges[-1] + period)}
+        results[setting].update(stress_of(folder / f"stress_{setting}.raw"))
+        print(f"* setting {setting}")
+        _emit("ipeak_ma", results[setting]["ipeak"], 1e3)
+
+    devices = _largest_vce(results.values())
+    print("* every setting")
+    for prefix, block in CORE_BLOCKS:
+        mine = {name: value for name, value in devices.items() if name.startswith(prefix + "_")}
+        if not mine:
+            raise MeasureError(f"no HBT of the {block} ({prefix}) in the stress include")
+        for name, value in sorted(mine.items()):
+            _emit(f"vce_{name}_v", value)
+        name, value = measure.worst(mine, "max")
+        print(f"* largest {block} Vce in {name}")
+        _emit(f"{block}_vce_max_v", value)
+    setting, least = measure.worst({setting: figures["ipeak"] for setting, figures in results.items()}, "min")
+    print(f"* least peak in {setting}")
+    _emit("ipeak_ma", least, 1e3)
 
 
 def _measured(value):
@@ -219,6 +291,35 @@ def td_v1(folder):
         _emit("off_level", float(np.interp(t_on + SETTLE, t, switch)) / ion)
 
 
+RATE_SETTINGS = ("a0", "b31")
+RATES = (("1g", "1.0 GHz"), ("5g", "5.2 GHz"))
+
+
+def last_td(path):
+    """td of the switch current on the last whole trigger period of one record."""
+    record = measure.load_wrdata(path)
+    t, switch = _columns(record, "time", "i(vms)")
+    edges, period = response_periods(record)
+    if edges.size == 0:
+        raise MeasureError(f"{path.name} holds no whole trigger period")
+    t_on = measure.on_edge(t, switch, edges[-1], edges[-1] + 0.5 * period)
+    return measure.td(t, switch, edges[-1], t_on + SETTLE)
+
+
+def rate(folder):
+    """Change of td between the last pulses at the two trigger rates, largest over the settings."""
+    change = {}
+    for setting in RATE_SETTINGS:
+        tds = {}
+        for suffix, label in RATES:
+            tds[suffix] = last_td(folder / f"rate_{setting}_{suffix}.txt")
+            _emit(f"td_{setting}_{suffix}_ps", tds[suffix], 1e12)
+        change[setting] = abs(tds["5g"] - tds["1g"])
+    setting, largest = measure.worst(change, "max")
+    print(f"* largest change in {setting}")
+    _emit("td_rate_ps", largest, 1e12)
+
+
 RING_CODES = ("a0", "a10", "a20", "a31", "b0", "b10", "b20", "b31")
 
 
@@ -244,7 +345,7 @@ def ring(folder):
     _emit("supp_db", best)
 
 
-BENCHES = {"ring": ring, "pulse": pulse, "td": td, "tdmsb": tdmsb, "train": train, "td_v1": td_v1}
+BENCHES = {"core": core, "rate": rate, "ring": ring, "pulse": pulse, "td": td, "tdmsb": tdmsb, "train": train, "td_v1": td_v1}
 
 
 def main(argv=None):

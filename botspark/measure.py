@@ -49,6 +49,47 @@ def load_wrdata(path):
     return {name: data[:, column].copy() for column, name in enumerate(names)}
 
 
+def load_raw(path):
+    """Read a real-valued binary ngspice raw file (one plot) into name -> array."""
+    path = Path(path)
+    try:
+        blob = path.read_bytes()
+    except OSError as err:
+        raise MeasureError(f"{path}: cannot read: {err}") from err
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no 'Binary:' section")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        if line.startswith("\t"):
+            words = line.split()
+            if len(words) < 3 or words[0] != str(len(names)):
+                raise MeasureError(f"{path}: garbled variable line {number + 1}: {line!r}")
+            names.append(words[1])
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, need real")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as err:
+        raise MeasureError(f"{path}: no variable or point count") from err
+    if count != len(names) or not names or names[0] != "time":
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {count}")
+    body = blob[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} data bytes, need {8 * count * points}")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    if points < 2 or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
 # Record helpers
 
 def _record(t, *signals):
@@ -201,24 +242,28 @@ def mode_match(peak_hi, rise_hi, peak_lo, rise_lo):
 # Far field
 
 def main_lobe(t, v, t_on, span):
-    """Time and value of the largest positive far field in [t_on, t_on + span]."""
+    """Time and value of the far-field lobe of largest magnitude, of either sign, in [t_on, t_on + span]."""
     t, v = _record(t, v)
     tw, vw = _clip(t, v, t_on, t_on + span)
-    top = int(np.argmax(vw))
-    if vw[top] <= 0:
-        raise MeasureError(f"no positive lobe in [{t_on:.4g}, {t_on + span:.4g}]")
+    top = int(np.argmax(np.abs(vw)))
+    if vw[top] == 0:
+        raise MeasureError(f"no far field in [{t_on:.4g}, {t_on + span:.4g}]")
     return float(tw[top]), float(vw[top])
 
 
 def fwhm(t, v, t_on, span):
-    """Full width at half height of the main lobe."""
+    """Full width at half height of the main lobe, taken on its own sign."""
     t, v = _record(t, v)
     t_peak, v_peak = main_lobe(t, v, t_on, span)
-    half = 0.5 * v_peak
     if t_peak <= t[0] or t_peak >= t[-1]:
         raise MeasureError("main lobe at the end of the record")
-    left = _last(_crossings(*_clip(t, v, t[0], t_peak), half, True), "half-height crossing before the peak")
-    right = _first(_crossings(*_clip(t, v, t_peak, t[-1]), half, False), "half-height crossing after the peak")
+
+    # a negative lobe is measured as the positive lobe of -v
+    sign = 1.0 if v_peak > 0 else -1.0
+    u = sign * v
+    half = 0.5 * sign * v_peak
+    left = _last(_crossings(*_clip(t, u, t[0], t_peak), half, True), "half-height crossing before the peak")
+    right = _first(_crossings(*_clip(t, u, t_peak, t[-1]), half, False), "half-height crossing after the peak")
     return right - left
 
 
@@ -275,6 +320,48 @@ def vce_max(vces):
             raise MeasureError(f"Vce record {name!r} is empty or not finite")
         peaks[name] = float(np.max(vce))
     return worst(peaks, "max")
+
+
+def _net(nodes, net, owner):
+    if net == "0":
+        return None
+    if net not in nodes:
+        raise MeasureError(f"{owner}: no record of net {net}")
+    wave = np.asarray(nodes[net], dtype=float)
+    if wave.size == 0 or not np.all(np.isfinite(wave)):
+        raise MeasureError(f"{owner}: record of net {net} is empty or not finite")
+    return wave
+
+
+def hbt_vce(nodes, hbts):
+    """Vce record of every HBT: nodes maps a net to its voltage ("0" is ground), hbts is
+    [(name, [collector, base, emitter])]."""
+    if not hbts:
+        raise MeasureError("no HBTs")
+    vces = {}
+    for name, (collector, _, emitter) in hbts:
+        high, low = _net(nodes, collector, name), _net(nodes, emitter, name)
+        if high is None and low is None:
+            raise MeasureError(f"{name}: collector and emitter both on ground")
+        vces[name] = (high if high is not None else 0.0) - (low if low is not None else 0.0)
+    return vces
+
+
+def terminal_voltage_max(nodes, devices):
+    """Device and value of the largest |v(a) - v(b)| over every terminal pair of every device.
+
+    nodes maps a net to its voltage record ("0" is ground); devices is [(name, [nets])].
+    """
+    if not devices:
+        raise MeasureError("no devices")
+    largest = {}
+    for name, nets in devices:
+        waves = [wave for wave in (_net(nodes, net, name) for net in nets) if wave is not None]
+        if "0" in nets:
+            waves.append(np.zeros_like(waves[0]) if waves else np.zeros(1))
+        stack = np.vstack(waves)
+        largest[name] = float(np.max(stack.max(axis=0) - stack.min(axis=0)))
+    return worst(largest, "max")
 
 
 def mean_power(t, p, t0, t1):

@@ -64,13 +64,9 @@ def test_a_fixed_vcc_is_caught():
     assert fixed_hbt_supplies(lines) == ["VCC VCC 0 2.0", "VB B 0 DC 1.9 AC 0"]
 
 
-def test_pulse_bench_probes_every_hbt():
-    instances = set()
-    for cell in (ROOT / "cells").glob("*.sp"):
-        for line in cell.read_text().splitlines():
-            words = line.split()
-            if len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "npn13g2":
-                instances.add(words[0][1:].lower())
-    probed = set(re.findall(r"let vce_(\w+) =", (ROOT / "benches" / "pulse.sp").read_text()))
-    assert instances
-    assert instances == probed
+def test_stress_benches_record_every_device():
+    # Vce and sg13_lv terminal voltages come from the raw records of the stress include's nets
+    for deck in ("pulse.sp", "core.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert ".include benches/stress.inc" in text, deck
+        assert "write stress_{$setting}.raw" in text, deck

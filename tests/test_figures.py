@@ -3,7 +3,8 @@ import shutil
 import numpy as np
 import pytest
 
-from botspark import figures
+from botspark import figures, measure, stress
+from test_measure import write_raw
 from botspark.figures import PULSE_SETTINGS, RING_CODES
 
 PS = 1e-12
@@ -103,7 +104,41 @@ VCE = {"a0_on": (1.45, 0.90, 1.10, 0.70), "b31_on": (1.20, 1.00, 1.30, 0.80), "b
 VCE_REVERSED = {setting: VCE[other][::-1] for setting, other in zip(PULSE_SETTINGS, PULSE_SETTINGS[::-1])}
 
 
-def pulse_bench(folder, settings=SETTINGS, vce=VCE, edges=5, missing=()):
+# The stress include of these tests: two sg13_lv devices, the pulse bench's four HBTs
+# (named as the devices above) and four HBTs of the drawn blocks for the core bench.
+CORE_HBTS = ("xdrv.xq3", "xdrv.xqe1", "xsw.xq2", "xsw.xqi1", "xsw.xqp1")
+STRESS_INCLUDE = ("* test include\n* kinds\n"
+                  "* device xdut.xsw.xmb xdut.xsw.b2 xdut.nb 0 0\n* device xdut.xdac.xmu xdut.xdac.u xdut.nb 0 0\n"
+                  + "".join(f"* hbt xdut.{name} xdut.{name}.c xdut.{name}.b xdut.{name}.e\n" for name in DEVICES + CORE_HBTS))
+# peak of xdut.xsw.b2 and of xdut.xdac.u in each setting
+STRESS = {"a0_on": (1.2, 0.9), "b31_on": (1.45, 1.0), "b31_off": (1.3, 1.1)}
+STRESS_REVERSED = {"a0_on": (0.9, 1.45), "b31_on": (1.0, 1.2), "b31_off": (1.1, 1.3)}
+
+
+@pytest.fixture(autouse=True, scope="module")
+def stress_include(tmp_path_factory):
+    include = tmp_path_factory.mktemp("include") / "stress.inc"
+    include.write_text(STRESS_INCLUDE)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(stress, "INCLUDE", include)
+        yield include
+
+
+def stress_record(folder, setting, mos_peaks=(0.5, 0.5), vce=None):
+    """Raw record of every net of the test include; an HBT not in vce peaks at 0.1 V."""
+    t = np.linspace(0.0, 1e-9, 400)
+    shape = 0.8 + 0.2 * np.cos(2 * np.pi * t / PERIOD)
+    columns = {"time": t, "v(xdut.xsw.b2)": mos_peaks[0] * shape, "v(xdut.xdac.u)": mos_peaks[1] * shape,
+               "v(xdut.nb)": 0.6 + 0 * t}
+    # every emitter runs from 0.24 to 0.4 V, so the common emitters and the steering Vce are known
+    for name in DEVICES + CORE_HBTS:
+        columns[f"v(xdut.{name}.c)"] = ((vce or {}).get(name, 0.1) + 0.4) * shape
+        columns[f"v(xdut.{name}.b)"] = 0.9 + 0 * t
+        columns[f"v(xdut.{name}.e)"] = 0.4 * shape
+    write_raw(folder / f"stress_{setting}.raw", columns)
+
+
+def pulse_bench(folder, settings=SETTINGS, vce=VCE, edges=5, missing=(), stress_peaks=STRESS):
     starts = FIRST + PERIOD * np.arange(edges)
     t = grid(FIRST + 4 * PERIOD + 20 * PS, *around(starts))
     # The figures come from the last full period, so the earlier pulses are made larger, slower and later.
@@ -114,13 +149,12 @@ def pulse_bench(folder, settings=SETTINGS, vce=VCE, edges=5, missing=()):
         switched = sum(switch(t, start + ON_DELAY, td and td * scale) for start, scale in zip(starts, early))
         columns = {"time": t, "v(trig)": trigger(t, starts, PERIOD), "i(vma)": antenna, "i(vms)": switched,
                    "vla": 0.2 * np.sin(2 * np.pi * t / (7 * PS))}
-        for device, top in zip(DEVICES, vce[setting]):
-            columns[f"vce_{device}"] = top * (0.8 + 0.2 * np.cos(2 * np.pi * t / PERIOD))
         write(folder / f"pulse_{setting}.txt", columns)
 
         t_on = starts[3] + ON_DELAY
         far = grid(t_on + 115 * PS, (t_on - 4 * PS, t_on + 12 * PS), start=t_on - 35 * PS)
         write(folder / f"ff_{setting}.txt", {"time": far, "v(vff)": far_field(far, t_on, fwhm)})
+        stress_record(folder, setting, stress_peaks[setting], dict(zip(DEVICES, vce[setting])))
 
 
 TD_MAX_A = {"a0": 6.0, "a15": 8.1, "a16": 8.28, "a31": 10.23, "b0": 9.0, "b15": 11.4, "b16": 11.51, "b31": 13.76}
@@ -172,7 +206,41 @@ def td_v1_bench(folder):
         write(folder / f"tdv1_{offset}.txt", columns)
 
 
-BENCHES = {"pulse": pulse_bench, "td": td_bench, "tdmsb": lambda folder: td_bench(folder, codes=(15, 16)),
+CORE_PEAKS = {"a0_on": 24 * MA, "b31_off": 21 * MA}
+CORE_VCE = {"a0_on": {"xdrv.xq3": 1.40, "xdrv.xqe1": 1.10, "xsw.xq2": 1.20, "xsw.xqi1": 0.90},
+            "b31_off": {"xdrv.xq3": 1.20, "xdrv.xqe1": 1.30, "xsw.xq2": 1.45, "xsw.xqi1": 0.95}}
+
+
+def core_bench(folder, peaks=CORE_PEAKS, vce=CORE_VCE):
+    starts = FIRST + PERIOD * np.arange(5)
+    t = grid(FIRST + 4 * PERIOD + 20 * PS, *around(starts))
+    # earlier pulses are larger, so only the last period may give the figure
+    early = np.where(np.arange(starts.size) < 3, 1.2, 1.0)
+    for setting, peak in peaks.items():
+        columns = {"time": t, "v(trig)": trigger(t, starts, PERIOD),
+                   "i(vma)": sum(gauss(t, start + ON_DELAY + 5 * PS, 2 * PS, peak * scale)
+                                 for start, scale in zip(starts, early)),
+                   "i(vms)": sum(switch(t, start + ON_DELAY) for start in starts)}
+        write(folder / f"core_{setting}.txt", columns)
+        stress_record(folder, setting, vce=vce[setting])
+
+
+# td of each trigger of each record; the figure must come from the last one
+RATE_TDS = {("a0", "1g"): (8.0, 7.0), ("a0", "5g"): (7.3, 7.6), ("b31", "1g"): (12.0, 12.0), ("b31", "5g"): (12.0, 12.1, 12.2, 12.5)}
+RATE_TDS_REVERSED = {("a0", "1g"): (12.0, 12.0), ("a0", "5g"): (12.0, 12.1, 12.2, 12.5),
+                     ("b31", "1g"): (8.0, 7.0), ("b31", "5g"): (7.3, 7.6)}
+
+
+def rate_bench(folder, tds=RATE_TDS):
+    for (setting, rate), values in tds.items():
+        period = 1000 * PS if rate == "1g" else 192 * PS
+        starts = FIRST + period * np.arange(len(values))
+        t = grid(starts[-1] + period + 10 * PS, *around(starts))
+        current = sum(switch(t, start + ON_DELAY, value * PS) for start, value in zip(starts, values))
+        write(folder / f"rate_{setting}_{rate}.txt", {"time": t, "v(trig)": trigger(t, starts, period), "i(vms)": current})
+
+
+BENCHES = {"core": core_bench, "rate": rate_bench, "pulse": pulse_bench, "td": td_bench, "tdmsb": lambda folder: td_bench(folder, codes=(15, 16)),
            "ring": ring_bench, "train": train_bench, "td_v1": td_v1_bench}
 
 
@@ -206,15 +274,18 @@ def measured(capsys, bench, folder):
 
 # Pulse bench
 
-@pytest.mark.parametrize("vce, largest, off, edges, missing, match", [
-    (VCE, "q2", (25 * MA, 2.2 * PS), 5, (), 10.0),
-    (VCE_REVERSED, "qr", (22.1 * MA, 2.1 * PS), 4, (("b31_off", 1),), 15.0),
+@pytest.mark.parametrize("vce, largest, off, edges, missing, match, peaks, stressed", [
+    (VCE, "q2", (25 * MA, 2.2 * PS), 5, (), 10.0, STRESS, "xdut.xsw.xmb, setting b31_on"),
+    (VCE_REVERSED, "qr", (22.1 * MA, 2.1 * PS), 4, (("b31_off", 1),), 15.0, STRESS_REVERSED,
+     "xdut.xdac.xmu, setting a0_on"),
 ])
-def test_pulse(tmp_path, capsys, vce, largest, off, edges, missing, match):
+def test_pulse(tmp_path, capsys, vce, largest, off, edges, missing, match, peaks, stressed):
     settings = dict(SETTINGS, b31_off=(*off, None, SETTINGS["b31_off"][3]))
-    pulse_bench(tmp_path, settings, vce, edges, missing)
+    pulse_bench(tmp_path, settings, vce, edges, missing, peaks)
     blocks = measured(capsys, "pulse", tmp_path)
-    assert list(blocks) == ["", *(f"setting {setting}" for setting in PULSE_SETTINGS), f"largest Vce in {largest}"]
+    stress_label = f"largest sg13_lv terminal voltage in {stressed}"
+    assert list(blocks) == ["", *(f"setting {setting}" for setting in PULSE_SETTINGS), f"largest Vce in {largest}",
+                            stress_label]
 
     for setting, (peak, sigma, td, fwhm) in settings.items():
         block = blocks[f"setting {setting}"]
@@ -226,11 +297,19 @@ def test_pulse(tmp_path, capsys, vce, largest, off, edges, missing, match):
             assert block.pop(f"td_{setting}_ps") == pytest.approx(td / PS, abs=0.02)
         # the release is one tanh step of width 1 ps
         assert block.pop(f"release_{setting}_ps") == pytest.approx(2 * np.arctanh(0.8), abs=0.02)
+        # so is the ON edge of the switch current
+        assert block.pop(f"switch_edge_{setting}_ps") == pytest.approx(2 * np.arctanh(0.8), abs=0.02)
+        assert block.pop(f"ce_min_{setting}_v") == pytest.approx(0.24, abs=1e-4)
+        assert block.pop(f"ce_max_{setting}_v") == pytest.approx(0.4, abs=1e-4)
+        assert block.pop(f"steer_vce_min_{setting}_v") == pytest.approx(0.06, abs=1e-4)
 
     assert not blocks[""] and not blocks["setting a0_on"] and not blocks["setting b31_on"]
     devices = {f"vce_{device}_v": max(vce[setting][index] for setting in vce) for index, device in enumerate(DEVICES)}
+    devices.update({f"vce_{name.replace('.', '_')}_v": 0.1 for name in CORE_HBTS})
     assert blocks["setting b31_off"] == pytest.approx(devices, abs=1e-9)
-    assert blocks[f"largest Vce in {largest}"] == pytest.approx({"vce_max_v": 1.45, "mode_match_pct": match}, abs=0.2)
+    assert blocks[f"largest Vce in {largest}"] == pytest.approx({"vce_max_v": 1.45}, abs=1e-9)
+    assert blocks[stress_label] == pytest.approx({"mos_v_max_v": 1.45, "mode_match_pct": match}, abs=0.2)
+    assert blocks[stress_label]["mos_v_max_v"] == pytest.approx(1.45, abs=1e-6)
 
 
 # td benches
@@ -285,14 +364,15 @@ def test_pulse_setting_without_a_pulse_keeps_the_rows_it_can(tmp_path, capsys):
     assert code == 0, err
     block = out.split("* setting a0_on")[1].split("* setting b31_on")[0]
     assert "pulses_ok = 0" in block and "ipeak_ma = 0.1" in block
-    for name in ("rise_ps", "fwhm_ps", "td_a0_on_ps"):
+    for name in ("rise_ps", "fwhm_ps", "td_a0_on_ps", "switch_edge_a0_on_ps"):
         assert f"* {name} not measured:" in block
     assert "vce_max_v = " in out
 
 
 def test_ring_code_without_a_lobe_is_left_out(tmp_path, capsys):
     ring_bench(tmp_path, RING_BEST_FIRST)
-    edit(tmp_path / "ff_a0_on.txt", lambda columns: columns.update({"v(vff)": -np.abs(columns["v(vff)"])}))
+    # no pulse formed, so no far field at all
+    edit(tmp_path / "ff_a0_on.txt", lambda columns: columns.update({"v(vff)": np.zeros(columns["time"].size)}))
     code, out, err = run(capsys, "ring", tmp_path)
     assert code == 0, err
     assert "* supp_a0_db not measured:" in out
@@ -317,6 +397,45 @@ def test_td_v1(tmp_path, capsys):
     assert blocks["V1 - REF = 0.30 V"] == pytest.approx({"td_ps": 11.2, "ion_ma": 15.0, "off_level": 0.3}, abs=0.01)
 
 
+# Core bench
+
+CORE_SWAPPED = {"a0_on": CORE_VCE["b31_off"], "b31_off": CORE_VCE["a0_on"]}
+
+
+@pytest.mark.parametrize("peaks, vce, least", [
+    (CORE_PEAKS, CORE_VCE, "b31_off"),
+    ({"a0_on": 21 * MA, "b31_off": 24 * MA}, CORE_SWAPPED, "a0_on"),
+])
+def test_core(tmp_path, capsys, peaks, vce, least):
+    core_bench(tmp_path, peaks, vce)
+    blocks = measured(capsys, "core", tmp_path)
+    assert blocks["setting a0_on"]["ipeak_ma"] == pytest.approx(peaks["a0_on"] / MA, abs=0.01)
+    assert blocks[f"least peak in {least}"]["ipeak_ma"] == pytest.approx(21, abs=0.01)
+    assert blocks["largest driver Vce in xdrv_xq3"]["driver_vce_max_v"] == pytest.approx(1.40)
+    assert blocks["largest switch Vce in xsw_xq2"]["switch_vce_max_v"] == pytest.approx(1.45)
+    assert blocks["every setting"]["vce_xdrv_xqe1_v"] == pytest.approx(1.30)
+
+
+def test_core_without_switch_hbts(tmp_path, capsys, monkeypatch):
+    core_bench(tmp_path)
+    include = tmp_path / "driver_only.inc"
+    include.write_text("".join(line + "\n" for line in STRESS_INCLUDE.splitlines() if "xdut.xsw.xq" not in line))
+    monkeypatch.setattr(stress, "INCLUDE", include)
+    code, out, err = run(capsys, "core", tmp_path)
+    assert code == 1 and "xsw" in err
+
+
+# Rate bench
+
+@pytest.mark.parametrize("tds, largest, change", [(RATE_TDS, "a0", 0.6), (RATE_TDS_REVERSED, "b31", 0.6)])
+def test_rate(tmp_path, capsys, tds, largest, change):
+    rate_bench(tmp_path, tds)
+    blocks = measured(capsys, "rate", tmp_path)
+    for (setting, rate), values in tds.items():
+        assert blocks[""][f"td_{setting}_{rate}_ps"] == pytest.approx(values[-1], abs=0.02)
+    assert blocks[f"largest change in {largest}"] == pytest.approx({"td_rate_ps": change}, abs=0.02)
+
+
 # Usage and failures
 
 def test_usage(tmp_path, capsys, monkeypatch):
@@ -336,9 +455,12 @@ def one_edge(columns):
     columns["v(trig)"] = trigger(columns["time"], [FIRST], PERIOD)
 
 
-def no_vce(columns):
-    for name in [name for name in columns if name.startswith("vce_")]:
+def drop_raw(file, name):
+    def damage(folder):
+        columns = measure.load_raw(folder / file)
         del columns[name]
+        write_raw(folder / file, columns)
+    return damage
 
 
 def drop(file, name):
@@ -364,7 +486,8 @@ def intact(tmp_path_factory):
     pytest.param("td", lambda folder: garble(folder / "td_b15.txt", "nan"), id="td-nan"),
     pytest.param("ring", lambda folder: garble(folder / "ff_a0_off.txt", "nan", column=1), id="ring-nan"),
     pytest.param("td_v1", lambda folder: garble(folder / "tdv1_0.30.txt", "1.2.3"), id="td_v1-text"),
-    pytest.param("pulse", lambda folder: edit(folder / "pulse_a0_on.txt", no_vce), id="pulse-no-vce"),
+    pytest.param("pulse", drop_raw("stress_a0_on.raw", "v(xdut.q2.c)"), id="pulse-no-collector"),
+    pytest.param("core", drop_raw("stress_b31_off.raw", "v(xdut.xsw.xq2.c)"), id="core-no-collector"),
     pytest.param("pulse", lambda folder: edit(folder / "pulse_a0_on.txt", one_edge), id="pulse-one-edge"),
     pytest.param("td", lambda folder: write(folder / "td_b16.txt", single(230 * PS)), id="td-no-off-edge"),
     pytest.param("tdmsb", lambda folder: edit(folder / "td_a16.txt", flat_trigger), id="tdmsb-flat-trigger"),
@@ -374,6 +497,14 @@ def intact(tmp_path_factory):
     pytest.param("train", drop("train.txt", "psupply"), id="train-no-psupply"),
     pytest.param("ring", drop("ring_a0_on.txt", "v(trig)"), id="ring-no-v(trig)"),
     pytest.param("td_v1", lambda folder: [path.unlink() for path in folder.glob("tdv1_*.txt")], id="td_v1-no-files"),
+    pytest.param("pulse", lambda folder: (folder / "stress_b31_on.raw").unlink(), id="pulse-no-stress-record"),
+    pytest.param("pulse", lambda folder: (folder / "stress_a0_on.raw").write_text("Title: x\n"), id="pulse-stress-text"),
+    pytest.param("rate", lambda folder: (folder / "rate_b31_5g.txt").unlink(), id="rate-missing-file"),
+    pytest.param("rate", lambda folder: garble(folder / "rate_a0_1g.txt", "x1"), id="rate-text"),
+    pytest.param("rate", lambda folder: edit(folder / "rate_a0_5g.txt", flat_trigger), id="rate-flat-trigger"),
+    pytest.param("core", lambda folder: (folder / "core_b31_off.txt").unlink(), id="core-missing-file"),
+    pytest.param("core", lambda folder: garble(folder / "core_a0_on.txt", "0.9.1", column=2), id="core-text"),
+    pytest.param("core", drop("core_a0_on.txt", "i(vma)"), id="core-no-i(vma)"),
 ])
 def test_broken(tmp_path, capsys, intact, bench, damage):
     shutil.copytree(intact(bench), tmp_path, dirs_exist_ok=True)

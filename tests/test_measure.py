@@ -118,23 +118,43 @@ def test_current_errors():
 
 # Far field
 
-def test_main_lobe_sign():
+def test_main_lobe_either_sign():
     t = grid(60)
+    # negative lobe first and larger
     v = gauss(t, 20, 1, -1.0) + gauss(t, 24, 1, 0.5)
     t_peak, v_peak = m.main_lobe(t, v, 15 * PS, 9.7 * PS)
+    assert t_peak == pytest.approx(20 * PS, abs=0.02 * PS)
+    assert v_peak == pytest.approx(-1.0, rel=1e-3)
+    # the same lobes in the other order
+    v = gauss(t, 20, 1, 0.5) + gauss(t, 24, 1, -1.0)
+    t_peak, v_peak = m.main_lobe(t, v, 15 * PS, 9.7 * PS)
     assert t_peak == pytest.approx(24 * PS, abs=0.02 * PS)
-    assert v_peak == pytest.approx(0.5, rel=1e-3)
+    assert v_peak == pytest.approx(-1.0, rel=1e-3)
+    # a positive lobe that is the larger still wins
+    v = gauss(t, 20, 1, -0.5) + gauss(t, 24, 1, 1.0)
+    assert m.main_lobe(t, v, 15 * PS, 9.7 * PS) == (pytest.approx(24 * PS, abs=0.02 * PS), pytest.approx(1.0, rel=1e-3))
     with pytest.raises(MeasureError):
-        m.main_lobe(t, -gauss(t, 24, 1), 15 * PS, 9.7 * PS)
+        m.main_lobe(t, np.zeros(t.size), 15 * PS, 9.7 * PS)
 
 
 def test_fwhm_gaussian():
     t = grid(60)
-    v = gauss(t, 30, 1.5) + gauss(t, 20, 1, -2.0) + gauss(t, 10, 1, 0.7) + gauss(t, 45, 1, 0.7)
+    v = gauss(t, 30, 1.5) + gauss(t, 20, 1, -0.9) + gauss(t, 10, 1, 0.7) + gauss(t, 45, 1, 0.7)
     expected = 2 * np.sqrt(2 * np.log(2)) * 1.5 * PS
     # The window starts after the left half-height point, which must still be found.
     # The side bumps also cross half height, farther from the peak.
     assert m.fwhm(t, v, 29.5 * PS, 9.7 * PS) == pytest.approx(expected, rel=2e-3)
+
+
+def test_fwhm_negative_main_lobe():
+    t = grid(60)
+    # narrow negative lobe of 2 ps sigma beside a wider, smaller positive one, both orders
+    expected = 2 * np.sqrt(2 * np.log(2)) * 2.0 * PS
+    for negative, positive in ((25, 33), (33, 25)):
+        v = gauss(t, negative, 2.0, -1.0) + gauss(t, positive, 3.0, 0.4)
+        assert m.fwhm(t, v, 20 * PS, 20 * PS) == pytest.approx(expected, rel=0.05)
+    # the positive lobe alone is wider, so a measure on the wrong lobe is caught
+    assert 3.0 * 2 * np.sqrt(2 * np.log(2)) * PS > 1.4 * expected
 
 
 def test_fwhm_errors():
@@ -298,3 +318,72 @@ def test_release_needs_a_fall():
         m.release(t, rising, 50e-12, 100e-12)
     with pytest.raises(MeasureError):
         m.release(t, np.full(t.size, 7.5e-3), 0, 100e-12)
+
+
+# Raw files and terminal voltages
+
+def write_raw(path, columns, flags="real", points=None, cut=0):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names]).astype("<f8")
+    lines = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points or data.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    body = data.tobytes()
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body[:len(body) - cut])
+
+
+def test_load_raw(tmp_path):
+    t = np.array([0.0, 1e-12, 2e-12])
+    write_raw(tmp_path / "a.raw", {"time": t, "v(x)": [0.1, 0.5, 0.2], "v(xdut.y)": [1.0, 1.2, 1.4]})
+    data = m.load_raw(tmp_path / "a.raw")
+    assert list(data) == ["time", "v(x)", "v(xdut.y)"]
+    assert np.allclose(data["v(xdut.y)"], [1.0, 1.2, 1.4])
+    assert np.allclose(data["time"], t)
+
+
+@pytest.mark.parametrize("damage", ["complex", "points", "cut", "nan", "missing", "text"])
+def test_load_raw_broken(tmp_path, damage):
+    path = tmp_path / "b.raw"
+    columns = {"time": [0.0, 1e-12, 2e-12], "v(x)": [0.1, 0.5, 0.2]}
+    if damage == "complex":
+        write_raw(path, columns, flags="complex")
+    elif damage == "points":
+        write_raw(path, columns, points=4)
+    elif damage == "cut":
+        write_raw(path, columns, cut=8)
+    elif damage == "nan":
+        write_raw(path, {"time": [0.0, 1e-12, 2e-12], "v(x)": [0.1, np.nan, 0.2]})
+    elif damage == "text":
+        path.write_text("Title: test\nNo. Variables: 2\n")
+    with pytest.raises(MeasureError):
+        m.load_raw(path)
+
+
+def test_terminal_voltage_max():
+    nodes = {"d": np.array([1.0, 1.6, 1.2]), "g": np.array([0.0, 0.2, 1.2]), "s": np.array([0.2, 0.1, 0.0]),
+             "x": np.array([0.5, 0.7, 0.9])}
+    # m1 sees 1.6 V from drain to ground, m2 at most 0.9 V from x to ground
+    first = [("m1", ["d", "g", "s", "0"]), ("m2", ["x", "x", "0", "0"])]
+    assert m.terminal_voltage_max(nodes, first) == ("m1", pytest.approx(1.6))
+    assert m.terminal_voltage_max(nodes, first[::-1]) == ("m1", pytest.approx(1.6))
+    # without a ground terminal the largest pair is drain to source, 1.5 V at the second point
+    assert m.terminal_voltage_max(nodes, [("m3", ["d", "g", "s", "s"])]) == ("m3", pytest.approx(1.5))
+    with pytest.raises(MeasureError):
+        m.terminal_voltage_max(nodes, [("m4", ["d", "nowhere", "s", "0"])])
+    with pytest.raises(MeasureError):
+        m.terminal_voltage_max(nodes, [])
+
+
+def test_hbt_vce():
+    nodes = {"c": np.array([1.2, 1.9, 1.5]), "e": np.array([0.3, 0.5, 0.9]), "b": np.array([1.0, 1.1, 1.2])}
+    vces = m.hbt_vce(nodes, [("q1", ["c", "b", "e"]), ("q2", ["c", "b", "0"]), ("q3", ["b", "c", "e"])])
+    assert np.allclose(vces["q1"], [0.9, 1.4, 0.6])
+    assert np.allclose(vces["q2"], [1.2, 1.9, 1.5])
+    # a third device with its collector on node b
+    assert np.allclose(vces["q3"], [0.7, 0.6, 0.3])
+    with pytest.raises(MeasureError):
+        m.hbt_vce(nodes, [("q4", ["c", "b", "missing"])])
+    with pytest.raises(MeasureError):
+        m.hbt_vce(nodes, [("q5", ["0", "b", "0"])])
+    with pytest.raises(MeasureError):
+        m.hbt_vce(nodes, [])
