@@ -10,9 +10,9 @@
 XC_BULK bulk VSS cap_cmim w=75u l=75u m=16
 XR_BULK VCCA bulk VSS rsil w=10u l=2.7u b=0
 
-* middle bank, 20 x 3.8 pF behind 4 ohm
+* middle bank, 18 x 4.2 pF behind 4 ohm, in six rows as high as the bulk bank's four
 * The higher resistance adds capacitance at 0.5 GHz without undoing the bulk bank's damping.
-XC_MID mid VSS cap_cmim w=50u l=50u m=20
+XC_MID mid VSS cap_cmim w=55.8u l=50u m=18
 XR_MID VCCA mid VSS rsil w=10u l=4.4u b=0
 
 * small bank, 8 x 0.6 pF behind 1 ohm, holds |Z| down above 30 GHz
