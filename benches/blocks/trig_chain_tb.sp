@@ -59,15 +59,15 @@ let late_min = 1e99
 
 * crossings, first TP rise after the seventh trigger and its TN partner
 meas tran tp_up when v(tp)=$&mid rise=1 td=1.3n
-let from_tp_up = tp_up - 60p
+let from_tp_up = tp_up - 90p
 meas tran tn_down when v(tn)=$&mid fall=1 td=$&from_tp_up
 meas tran tp_down when v(tp)=$&mid fall=1 td=$&tp_up
-let from_tp_down = tp_down - 60p
+let from_tp_down = tp_down - 90p
 meas tran tn_up when v(tn)=$&mid rise=1 td=$&from_tp_down
 
 * edges around those crossings
-let from_tn_down = tn_down - 60p
-let from_tn_up = tn_up - 60p
+let from_tn_down = tn_down - 90p
+let from_tn_up = tn_up - 90p
 meas tran tp_rise trig v(tp) val=$&low rise=1 td=$&from_tp_up targ v(tp) val=$&high rise=1 td=$&from_tp_up
 meas tran tp_fall trig v(tp) val=$&high fall=1 td=$&from_tp_down targ v(tp) val=$&low fall=1 td=$&from_tp_down
 meas tran tn_rise trig v(tn) val=$&low rise=1 td=$&from_tn_up targ v(tn) val=$&high rise=1 td=$&from_tn_up
