@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/botspark.toml
+CORE := signoff/core.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: run test pytest signoff td-v1 dac-op driver-op vcca-impedance vce chain clean
+.PHONY: run test pytest signoff td-v1 dac-op driver-op vcca-impedance vce chain crossed scheme layout layout-png clean
 
 # signoff sim exits non-zero when a row is missed; the plot is still wanted then
 run:
@@ -16,8 +17,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run even when the first one fails, and the verdict is theirs
+signoff: layout
+	status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE) || status=1; exit $$status
 
 # runs kept for the design review findings (results in doc/)
 td-v1:
@@ -39,6 +41,36 @@ vce:
 
 chain:
 	$(SIM) trig_chain_tb --corner tt
+
+# each block's shortest bench once at the crossed corners (doc/crossed_corners.md), outside CI
+CROSSED := signoff sim benches/crossed/crossed.toml
+CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_rlow ff_cold_rhigh sf_cold_low fs_hot_high
+CROSSED_BENCHES := dac_op vcca_impedance trig_chain_tb driver_op td
+crossed:
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  $(CROSSED) $$bench --corner $$corner > build/crossed/$$bench.$$corner.txt 2>&1; \
+	  cp build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner/run.log build/crossed/$$bench.$$corner.log; \
+	done; done
+
+# the candidate drive scheme's block runs at tt (doc/drive_scheme.md, doc/td_dac.md, doc/trig_chain.md);
+# drive_block saves every node, about 1 GB a corner
+SCHEME := signoff sim benches/scheme/scheme.toml
+scheme:
+	$(SCHEME) driver_op --corner tt
+	$(SCHEME) dac_op --corner tt
+	$(SCHEME) trig_chain_tb --corner tt
+	$(SCHEME) td --corner tt
+	$(SCHEME) drive_block --corner tt
+
+# drawn supply short; the script writes the GDS last, so a missing file means that it stopped early
+layout:
+	rm -f build/layout/supply_short.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/supply_short.tcl < /dev/null
+	test -s build/layout/supply_short.gds
+
+layout-png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=build/layout/supply_short.gds -rd png=doc/layout_supply_short.png
 
 clean:
 	rm -rf build spec

@@ -23,7 +23,7 @@ def limit_text(row):
 def table(report, limits):
     rows = {row["name"]: row for row in limits["spec"]}
     items = report["checks"]["spec"]["items"]
-    lines = ["| Row | Limit | Worst figure (schematic) | Status |", "|---|---|---|---|"]
+    lines = ["| Row | Limit | Worst figure | Status |", "|---|---|---|---|"]
     for item in items:
         row = rows.get(item["name"], {})
         figure = item["text"].split(";")[0].replace("|", "/")
@@ -46,6 +46,8 @@ TYPICAL = [
     ("td_b_high", "td", "b_hi_ps", min),
     ("td_step_max", "td", "step_max_ps", max),
     ("td_monotonic", "td", "step_min_ps", min),
+    ("mos_v", "pulse", "mos_v_max_v", max),
+    ("td_rate", "rate", "td_rate_ps", max),
 ]
 
 
@@ -62,7 +64,7 @@ def printed(spec, bench):
 
 def typical_table(spec, limits):
     rows = {row["name"]: row for row in limits["spec"]}
-    lines = ["| Row | Limit | Typical figure (schematic) |", "|---|---|---|"]
+    lines = ["| Row | Limit | Typical figure |", "|---|---|---|"]
     logs = {bench: printed(spec, bench) for bench in {bench for _, bench, _, _ in TYPICAL}}
     for name, bench, figure, pick in TYPICAL:
         values = logs[bench].get(figure)
@@ -76,7 +78,10 @@ def main(argv=None):
     report_path = Path(argv[0] if argv else "build/signoff/botspark/report.json")
     readme = Path(argv[1] if len(argv) > 1 else "README.md")
     report = json.loads(report_path.read_text())
+    # the specification's rows and the project's own
     limits = tomllib.loads(Path("signoff/botspark.limits.toml").read_text())
+    own = tomllib.loads(Path("signoff/botspark.toml").read_text())
+    limits["spec"] = limits["spec"] + own.get("spec", [])
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         print(f"report: {readme} has no results markers", file=sys.stderr)
@@ -84,7 +89,8 @@ def main(argv=None):
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
     spec = report_path.parent / "spec"
-    body = (f"At typical (tt, both trigger rates):\n\n{typical_table(spec, limits)}\n\n"
+    body = (f"At typical (tt, both trigger rates), schematic blocks with the supply short extracted:\n\n"
+            f"{typical_table(spec, limits)}\n\n"
             f"Every corner, as signoff judged it (the status is signoff's own; every row that is "
             f"not met is in signoff/pending):\n\n{table(report, limits)}")
     readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")

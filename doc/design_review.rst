@@ -138,3 +138,140 @@ stands in ``signoff/pending``.
        with the rate (B31 at tt: 11.75 and 13.32 ps), so this part is still open.
      - pulse bench (td of the last pulse per setting), driver-op run; pending
        row td_rate
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was read as a design review (cases C1 to C8), and the plan
+revised from it was reviewed again (R18 to R27). The sign-off circuit is still
+the first cut: the repairs were tried as the candidate drive scheme in
+``benches/scheme/`` (``doc/drive_scheme.md``), which does not yet meet the rows
+that the first cut meets, so most cases below are open and listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - C1
+     - The driver switches the coil with sg13_lv nMOS under npn13G2
+       cascodes, cuts the coil current over about 18 ps, starves its tail and
+       gives no pulse at ss_hot and ss_cold.
+     - high
+     - Open. The S3 candidate has an npn13G2 coil pair behind a cascoded
+       level shift and hangs the coil 0.6 V below VCC, but its threshold
+       stage gives 6 to 10 ps current edges and antenna peaks of 12.4 and
+       15.1 mA at ss_hot and ss_cold (1.0 GHz).
+     - ``make scheme`` (drive_block), pulse bench at every corner
+   * - C2
+     - V1 on the steering pairs' other input moves their common emitter with
+       the code, out of the stack's window at ss_cold and ff_hot.
+     - high
+     - Scheme chosen by block runs: S3 (comparator in the driver, coupled
+       followers, DC restore) keeps the common emitters at 0.32 to 0.87 V
+       with a fixed DREF; S2 and a comparator-free scheme were run and
+       dropped (``doc/drive_scheme.md``). Not in the sign-off circuit yet.
+     - drive_block run; the pulse bench prints the common emitters, the
+       steering devices' least Vce and the switch current's edge per setting
+   * - C3
+     - sg13_lv devices beyond the kit's 1.5 V: the Q2 base sink, the DAC's
+       PMOS mirror from VCC, the DRV and DRVH pulldowns.
+     - high
+     - Open in the sign-off circuit (mos_v 1.96 V at tt in the Q2 base
+       sink). The candidate DAC uses sg13_hv devices on every 2 V node and
+       the candidate switch takes Q2's base from an rppd and rhigh divider.
+     - mos_v row (pulse bench, every sg13_lv device, every terminal pair,
+       from ``benches/stress.inc``)
+   * - C4
+     - The main lobe was taken as the largest positive lobe; the largest is
+       negative.
+     - high
+     - Fixed: the lobe of largest magnitude, of either sign. FWHM at tt moved
+       from 3.8 to 5.0 ps to 5.4 to 5.7 ps.
+     - ``tests/test_measure.py`` (bipolar lobes in both orders)
+   * - C5
+     - td moves with the trigger rate (B31 at tt: 11.75 ps at 1.0 GHz,
+       13.32 ps at 5.2 GHz).
+     - high
+     - Open in the sign-off circuit. S3 gets 0.08 ps at tt on its monotonic
+       branch and 0.37 to 0.85 ps at the fast corners.
+     - td_rate row (rate bench, A0 and B31, every corner)
+   * - C6
+     - The OFF level is 0.32 to 0.37 of the switch-current peak, not near 0.5.
+     - medium
+     - Open. The any-shape bound was not recomputed at the drawn ANT
+       capacitance, because the switch is not drawn yet.
+     - ring row
+   * - C7
+     - Q3 reaches 1.67 V and QE1 1.53 V at ff_cold with the bump on the coil
+       node.
+     - high
+     - Open in the sign-off circuit. The S3 candidate hangs the coil below
+       VCC (Q3 under 1.5 V) but its impulse follower reaches 1.61 V at
+       ss_cold with OFF_EN low.
+     - vce row at ff_cold
+   * - C8
+     - Power 56.6 mW at tt, the driver 27 mW.
+     - medium
+     - Open. The S3 driver draws 30 to 35 mW.
+     - power row
+   * - R18
+     - V1 as DRV's DC level needs the coil node above VCC at ss_cold.
+     - high
+     - Not used: S3 compares the coil node with V1 in the driver.
+     - drive_block run
+   * - R19
+     - rppd's spread moves range A's ends by twice the margin.
+     - high
+     - Open. The candidate DAC's offset and LSB are still currents times
+       rppd: B31 lies 419 to 601 mV below VCC between the crossed corners.
+     - ``doc/crossed_corners.md``, td rows
+   * - R20
+     - A hard clamp on DRV bends the td law.
+     - high
+     - No clamp in either circuit.
+     - td rows
+   * - R21
+     - A 70 mV/ps drive cannot make a 1.6 ps current edge.
+     - medium
+     - Open: the comparator-free scheme reached 13 to 38 mV/ps at the
+       steering bases, S3 about 45.
+     - switch_edge figures of the pulse bench
+   * - R22
+     - The driver does not fit 15 mW.
+     - medium
+     - Open (budget now 20 mW; S3 30 to 35 mW).
+     - power row
+   * - R23
+     - A peak-held bump height makes td follow the trigger rate.
+     - high
+     - Not used: V1 has no held reference; S3's coupled nodes are restored
+       every period.
+     - td_rate row
+   * - R24
+     - Resistive comparator outputs give 3 to 8 ps current edges.
+     - high
+     - Confirmed by S2 (7.1 to 8.6 ps) and S3 (8 to 10 ps); open.
+     - drive_block and drive_s2 runs
+   * - R25
+     - Comparators load the coil node.
+     - high
+     - S3 has one comparator on the coil node (coil current 6 mA).
+     - drive_block run
+   * - R26
+     - DRVH's latch cannot trip on DRV's crossing.
+     - high
+     - S3 takes DRVH from a peak-hold follower on the comparator output, not
+       a latch.
+     - rise row
+   * - R27
+     - The DAC has 80 mV of headroom at range A's narrow end.
+     - medium
+     - Fixed in the candidate DAC: an nMOS sink through rppd from VCC with an
+       inverted code (``doc/td_dac.md``); not in the sign-off circuit yet.
+     - ``make scheme`` (dac_op)

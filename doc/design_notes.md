@@ -97,3 +97,53 @@ Symptom: the tail sized for 9.5 mA carries about 6 mA at tt and 4 mA at ss_cold,
 Cause: the MOS switches take most of VDD as gate drive, which leaves the tail 0.13 V at tt and 0.07 V at ss_cold (`make driver-op`).
 
 Fix: none yet. The rows it costs stand in signoff/pending for the corner work.
+
+## The first cut's trigger chain stops at ss_cold
+
+Symptom: at ss_cold and 5.0 GHz TN peaked at 0.62 V on a 1.08 V supply, and at 5.2 GHz the chain's own testbench found no TN edge at all.
+
+Cause: the TN leg stood in for the TP leg's extra inverter with a weak first stage at fanout 2.5, and both legs were eight stages deep. At ss_cold a sg13_lv stage at fanout 2 takes about 40 ps with 60 to 80 ps edges, so the weak stage cannot finish within the 96 ps half period and its node drifts toward mid-rail.
+
+Fix: a candidate chain (benches/scheme/cells/trig_chain.sp, doc/trig_chain.md) with every stage at fanout 2.1 or less swings fully at every corner. Three other splits were tried and dropped: a pass gate in place of the TN leg's first inverter (6.2 kohm at mid-rail at ss_cold), cross-coupled inverters between the legs (they latched at ss_cold, or slowed the edges to 35 to 56 ps) and a differential nMOS splitter (0.45 to 0.62 V of swing at tt). The candidate is not in the sign-off circuit: with the first cut's driver it gives 18.3 mA antenna pulses at tt, because that driver was tuned to the old chain's edges.
+
+## Three drive schemes, none fast enough
+
+Symptom: the switch current rose in 7.1 to 8.6 ps with a resistive-load comparator in the driver (S2), 8 to 10 ps with the comparator followed by coupled emitter followers (S3), and 4.7 to 9.2 ps with no comparator at all, against 1.6 ps. The first cut's MOS-steered driver gives 5 to 7 ps.
+
+Cause: the comparator's resistive output carries the reflected load of the followers' coupling capacitors and rises in about 7 ps, and the impulse follower's 2 mA pulldown slews DRV down at about 9 mV/ps. Without a comparator the coupled bump itself is too slow: a follower caps the bump near 0.9 V, which gives at most 81 mV/ps at the narrow end of range A against 135 mV/ps (doc/drive_scheme.md).
+
+Fix: none yet. S3 is kept as the candidate in benches/scheme/ because it holds the steering levels fixed at every corner; its comparator needs an output stage that does not see the coupling load.
+
+## The coil node settles above its rest level
+
+Symptom: in S3 a V1 less than about 0.35 V above the coil node's rest level gave no OFF edge, which capped td at about 12.6 ps at tt.
+
+Cause: once the coil current is cut the node settles 0.1 V above its rest (6 mA through the coil's 18.8 ohm), and the ring's second lobe adds to that.
+
+Fix: none yet. A lower parallel damping resistor cut the second lobe from 0.30 to 0.18 V in the comparator-free variant; a 0.6 nH coil cut the bump to 0.40 V and was reverted.
+
+## Level-shift and coil-pair repairs in S3
+
+- A level shift with one tail for both sides starved where TP and TN cross: each side got its own 2.5 mA tail.
+- TP's gate-drain kick lifted the cascode emitter 0.35 V and held LSA up for 8 ps: a 0.1 mA bleed and 6 fF neutralising caps.
+- A capacitor on the level shift's supply node had a 170 ps time constant and moved td with the trigger rate: removed.
+- At 5.2 GHz the coil node was still 78 mV low 40 ps before the next edge: a slow release (gate RC on G2 and a 0.1 V base offset) brought the rate error at tt to 0.08 ps.
+- The comparator's Q5 reached 1.72 V with its collector at VCC: the loads hang 0.2 V below VCC. Its followers' collector hangs 0.35 V below VCC, but QFI still reaches 1.61 V at ss_cold with OFF_EN low.
+- A latch for DRVH could not regenerate within the set pulse: DRVH is a peak-hold follower.
+- The whole candidate circuit stops with 'timestep too small' at the first step at B0 (V1 about 0.24 V under VCC), where the comparator's V1 side saturates. Open.
+
+## The candidate DAC
+
+- The range-B LSB wandered from 1.17 to 1.35 times range A's over the corners, because the gate line sat so high that the hv PMOS feeding it had 0.35 to 0.5 V left: wider units with 0.2 V of degeneration and a PMOS diode of its own for the reference, ratio now 1.22 to 1.26.
+- NB took 8 ns to come up after power-up, because the hv PMOS gate line followed VCC up: a start-up pull-down until NB passes about 0.5 V, now 1.4 to 2.1 ns.
+- A one-code change disturbed the gate line for nanoseconds through the floating sources of the units turned off: a PMOS pulls an off bit's sources to VDD.
+- Weak switch drivers used to shape the code-change glitch kicked switch nodes to 1.47 to 1.6 V at ff: strong pull-ups and buffers, at the cost of 1.0 to 1.5 ns of settling.
+- sg13_lv units under hv cascodes put 2.3 pF on the gate line and let the off cascodes' sources reach 1.53 V: dropped.
+
+## Device-stress probes tripled the run time
+
+Symptom: behavioural sources that tracked the largest terminal voltage of every sg13_lv device made a single td run three times slower, and a .meas of each probe was voided by the next `linearize`, which runs every .meas again on a plot without the probes.
+
+Cause: each probe's expression depended on dozens of nodes, so every Newton step evaluated hundreds of derivatives, and ngspice repeats netlist measures after `linearize`.
+
+Fix: benches/stress.inc only saves the nets of every sg13_lv device and HBT, the pulse and core benches write the transient as a raw file before linearizing, and the figures take the largest terminal voltage and Vce in Python. The run time is back to that of the bench without probes.
