@@ -121,15 +121,15 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic an
 
 ## Bench CPU time
 
-The time of each bench's ngspice runs in one `make signoff`, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` also prints for both configurations after its run). Every ngspice run is single-threaded and signoff runs up to eight at once. The table is from the full run made on an 8-core machine before this version landed, while other block runs shared the machine, so the times are on the high side; the two configurations took 16 minutes of wall time together. CI prints the same tables for its own run.
+The time of each bench's ngspice runs in one CI run, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` prints for both configurations after its run). Every ngspice run is single-threaded and signoff runs up to eight at once. The table is from `.ci/run` on a clean clone on an 8-core machine before this version landed, which took 15 minutes of wall time in all; CI prints the same tables for its own run.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| botspark | pulse | 11 | 29.5 |
-| botspark | ring | 5 | 13.9 |
-| botspark | tdmsb | 16 | 11.7 |
-| botspark | rate | 5 | 10.2 |
-| botspark | td | 5 | 7.3 |
-| botspark | train | 1 | 3.5 |
-| core | core | 10 | 15.9 |
-| all | | 53 | 92.0 |
+| botspark | pulse | 11 | 23.3 |
+| botspark | ring | 5 | 11.3 |
+| botspark | tdmsb | 16 | 9.9 |
+| botspark | rate | 5 | 9.2 |
+| botspark | td | 5 | 5.8 |
+| botspark | train | 1 | 2.6 |
+| core | core | 10 | 14.2 |
+| all | | 53 | 76.3 |
