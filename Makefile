@@ -8,9 +8,9 @@ SIM := signoff sim $(CONFIG)
 .PHONY: run test pytest signoff td-v1 dac-op driver-op vcca-impedance vce chain crossed scheme layout layout-png clean
 
 # signoff sim exits non-zero when a row is missed; the plot is still wanted then
-run:
+run: layout
 	-$(SIM) pulse --corner tt --at ftrig_ghz=5.2
-	$(PYTHON) -m botspark.plots pulse build/signoff/botspark.sim.pulse/spec/pulse/tt_ftrig_ghz_5.2 doc/pulse_tt.png "schematic, make run (pulse bench, tt, 5.2 GHz)"
+	$(PYTHON) -m botspark.plots pulse build/signoff/botspark.sim.pulse/spec/pulse/tt_ftrig_ghz_5.2 doc/pulse_tt.png "schematic, supply short extracted; make run (pulse bench, tt, 5.2 GHz)"
 
 test: pytest signoff
 

@@ -14,7 +14,7 @@ botspark is an oscillator-free direct digital-to-impulse pulse generator for IHP
 
 The circuit under sign-off is still the first cut: every block is a schematic with kit devices, junction areas and estimated wire loads, except the supply short, which is drawn and whose extracted netlist every whole-circuit run simulates. The tables below are the `spec` check of `signoff run signoff/botspark.toml` (the run that `make test` and CI make), generated from its report by `python3 -m botspark.report`. Each row gives the worst value over the five corners of the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot) and, for the pulse rows, over both trigger rates. Rows not met stand in [signoff/pending](signoff/pending) with their figures and reasons. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off; this version ends `SIGNOFF OPEN`.
 
-The circuit works at typical: the 64-trigger train at 5 GHz gives a pulse of 20 mA or more on every trigger, and so does the pulse bench at 1.0 and 5.2 GHz. The slow corners give no pulse, because the driver's MOS switches starve its tail and the trigger chain's TN leg stops toggling at ss_cold. A repaired driver, switch, DAC and chain were built and run as block runs, but they do not yet meet the rows that the first cut meets, so they are kept as a candidate in `benches/scheme/` (doc/drive_scheme.md). The pulse plot below is `make run` (schematic, tt, 5.2 GHz, last of four triggers).
+The circuit works at typical: the 64-trigger train at 5 GHz gives a pulse of 20 mA or more on every trigger, and so does the pulse bench at 1.0 and 5.2 GHz. The slow corners give no pulse, because the driver's MOS switches starve its tail and the trigger chain's TN leg stops toggling at ss_cold. A repaired driver, switch, DAC and chain were built and run as block runs, but they do not yet meet the rows that the first cut meets, so they are kept as a candidate in `benches/scheme/` (doc/drive_scheme.md). The pulse plot below is `make run` (schematic blocks with the supply short extracted, tt, 5.2 GHz, last of four triggers).
 
 ![Antenna current and far field at tt](doc/pulse_tt.png)
 
