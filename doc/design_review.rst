@@ -204,8 +204,13 @@ that the first cut meets, so most cases below are open and listed in
    * - C6
      - The OFF level is 0.32 to 0.37 of the switch-current peak, not near 0.5.
      - medium
-     - Open. The any-shape bound was not recomputed at the drawn ANT
-       capacitance, because the switch is not drawn yet.
+     - Open. The switch is not drawn, so the bound was computed at the
+       schematic's ANT capacitance instead (Q2 at Nx = 8, about 18 fF, and
+       4 fF of wire): the fixture's any-shape bound is 6.7 dB at 16 fF and
+       falls further above it, and a single OFF step gives at most 5.0 dB at
+       20 fF (``loop_budget.py --bound`` of the plan's analysis, run once).
+       The first cut's best code reaches 5.2 dB at tt, near that bound and
+       under the 12 dB row.
      - ring row
    * - C7
      - Q3 reaches 1.67 V and QE1 1.53 V at ff_cold with the bump on the coil
