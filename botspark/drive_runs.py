@@ -137,8 +137,8 @@ def supplies(record):
     t = record["time"]
     edge, period = last_trigger(record)
     t0, t1 = t[-1] - period, t[-1]
-    driver = measure.mean_power(t, -record["i(vmd)"], t0, t1) * 1e3
-    switch_vdd = measure.mean_power(t, -record["i(vmw)"], t0, t1) * 1e3
+    driver = measure.mean_power(t, record["i(vmd)"], t0, t1) * 1e3
+    switch_vdd = measure.mean_power(t, record["i(vmw)"], t0, t1) * 1e3
     return {"driver_ma": driver, "switch_vdd_ma": switch_vdd,
             "driver_mw": driver * float(np.mean(record["vccd"]))}
 

@@ -76,3 +76,15 @@ def test_stress_finds_the_worst_device(tmp_path, monkeypatch, collector, emitter
 def test_block_without_records_fails(tmp_path):
     with pytest.raises(SystemExit):
         drive_runs.block(tmp_path)
+
+
+def test_supply_currents_are_drawn_currents():
+    # VMD runs from VCC to the driver's supply, so the current the driver draws is positive
+    rec = record()
+    rec["i(vmd)"] = np.full(rec["time"].size, 16 * MA)
+    rec["i(vmw)"] = np.full(rec["time"].size, 9 * MA)
+    rec["vccd"] = np.full(rec["time"].size, 2.0)
+    figures = drive_runs.supplies(rec)
+    assert figures["driver_ma"] == pytest.approx(16)
+    assert figures["switch_vdd_ma"] == pytest.approx(9)
+    assert figures["driver_mw"] == pytest.approx(32)

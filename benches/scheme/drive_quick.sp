@@ -56,7 +56,7 @@ set sweep_drops = ( 0.70 0.62 0.54 0.46 0.38 0.30 0.22 )
 set probes = ( ant dref drv drvh nb off_en tn tp trig v1 )
 set probes = ( $probes vccd vccs vdd vddw xdrv.c1 xdrv.c2 xdrv.cec xdrv.drvc xdrv.e xdrv.fi )
 set probes = ( $probes xdrv.fp xdrv.g2 xdrv.hi xdrv.lsa xdrv.lsb xdrv.out xdrv.outb xdrv.s1 xdrv.s2 xdrv.sfi )
-set probes = ( $probes xdrv.sri xdrv.srp xdrv.vbc xdrv.vcf xdrv.vdump xsw.b2 xsw.ei xsw.ep xsw.x )
+set probes = ( $probes xdrv.sri xdrv.srp xdrv.vbc xdrv.vcf xdrv.vdump xsw.b2 xsw.ei xsw.ep xsw.x xdrv.gk )
 
 * V1 sweep at 5.2 GHz, as VCC minus drop
 foreach d $sweep_drops

@@ -55,22 +55,35 @@ XRLD VCL OUTB VSS rppd w=4u l=1.15u b=0
 * loads hung 0.2 V below VCC, so the comparator keeps Vce under 1.5 V at the lowest V1.
 * A larger swing saturates Q6 at the narrow end.
 XRCL VCC VCL VSS rppd w=8u l=1u b=0
-* follower collectors hung about 0.35 V below VCC for the same reason
+* follower collectors hung 0.55 to 0.6 V below VCC for the same reason
 XRCF VCC VCF VSS rppd w=8u l=5.2u b=0
 XCCF VCF VSS cap_cmim w=36u l=36u
+* 0.7 mA bleed holds VCF about 0.12 V lower with OFF_EN low, where the followers carry
+* almost nothing and QFI reached 1.6 V of Vce at ss_cold
+XRCB VCF VSS VSS rppd w=0.5u l=4.6u b=0
 
-* impulse follower, 2 mA pulldown with OFF_EN high; with OFF_EN low it holds on CHI like FP
+* impulse follower, 4 mA pulldown with OFF_EN high; with OFF_EN low it holds on CHI like FP
+* 4 mA into a 110 fF CCI, because the pulldown's slew sets the OFF edge
 * Nx=2 because an Nx=1 follower slowed at the 10 mA it pushes into CCI
 XQFI VCF OUT FI VSS npn13G2 Nx=2
-XMFI FI NB SFI VSS sg13_lv_nmos w=20u l=0.13u ng=6 ad=3.4p as=3.9p pd=23u ps=27u
-XMFE SFI OFF_EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=3 ad=1.7p as=1.7p pd=11u ps=11u
+XMFI FI NB SFI VSS sg13_lv_nmos w=40u l=0.13u ng=10 ad=6.8p as=7.4p pd=45u ps=52u
+XMFE SFI OFF_EN VSS VSS sg13_lv_nmos w=30u l=0.13u ng=8 ad=5.1p as=5.8p pd=34u ps=39u
+* OFF kick: OUTB's rise at the OFF crossing lifts GK for about 10 ps, and XMFK then pulls
+* FI down far harder than its standing 1 mA. GK idles at a filtered copy of NB through
+* 150 ohm, so the kick has died out long before the next trigger and its baseline does
+* not follow the rate. The filter keeps the kick's charge off the shared bias line.
+XMFK FI GK SFI VSS sg13_lv_nmos w=10u l=0.13u ng=3 ad=1.7p as=1.7p pd=11u ps=11u
+XCKI OUTB GK cap_cmim w=6u l=6u
+XRKI NBK GK VSS rppd w=2u l=1u b=0
+XRKF NB NBK VSS rppd w=0.5u l=4u b=0
+XCKF NBK VSS cap_cmim w=20u l=20u
 XMHI FI OFF_EN HI VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XCHI HI VSS cap_cmim w=6u l=6u
 * 0.6 mA release while the trigger is low, 0.3 V over about 30 ps
 XMRI FI TN SRI VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XMRIC SRI NB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=2.9p as=3.4p pd=17u ps=21u
-* 220 fF against the steering base's 60 fF or so
-XCCI FI DRV cap_cmim w=12u l=12u
+* 110 fF against the steering base's 60 fF or so, which still gives DRV 0.3 V of swing
+XCCI FI DRV cap_cmim w=8.5u l=8.5u
 XMBI DRV GR VB VCC sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * plateau follower, peak hold on CHP (55 fF), released while the trigger is low
