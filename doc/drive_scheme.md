@@ -238,4 +238,4 @@ Every figure below is unmet by the present candidate (Second iteration, the pres
 - Least steering Vce: 0.27 V at ff_cold. Common emitters: up to 0.89 V at ff_hot.
 - Power: the driver draws 16.6 to 20.0 mA (32 to 42 mW) against the 20 mW budget, the switch 8 to 11 mA from VDD.
 - The first cut's trigger chain does not pass a 5.2 GHz trigger at ss_cold (its TN leg stops switching at the fanout-2.5 stage, trig_chain_tb) nor at ss_hot inside the block bench, so the slow corners were run at 1.0 GHz. The candidate chain in benches/scheme/cells/ swings fully at every corner (doc/trig_chain.md); it was being changed while these runs were made, so the slow-corner rows may have used either version.
-- The post script of these block runs (botspark/drive_runs.py) has two known limits. It takes the V1 of a range end from the first crossing counted from the lowest V1, which at tt lands on the branch near the rest level instead of the monotonic branch, so the V1 tables above were read from the sweep tables by eye. Its td, like the sign-off's, takes the first 50% fall after the peak, which at ff_cold read a dip of the loop's ringing as the OFF edge in attempt 7. Its supply currents printed with the wrong sign in the runs above; the tables give their magnitudes.
+- The post script of these block runs (botspark/drive_runs.py) has two known limits. It takes the V1 of a range end from the first crossing counted from the lowest V1, which at tt lands on the branch near the rest level instead of the monotonic branch, so a v1_td figure has to be checked against the sweep table it came from. Its td, like the sign-off's, takes the first 50% fall after the peak, which at ff_cold read a dip of the loop's ringing as the OFF edge in attempt 7. Its supply currents printed with the wrong sign in the runs above; the tables give their magnitudes.
