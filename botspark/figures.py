@@ -292,7 +292,7 @@ def td_v1(folder):
 
 
 RATE_SETTINGS = ("a0", "b31")
-RATES = (("1g", "1.0 GHz"), ("5g", "5.2 GHz"))
+RATES = ("1g", "5g")
 
 
 def last_td(path):
@@ -311,7 +311,7 @@ def rate(folder):
     change = {}
     for setting in RATE_SETTINGS:
         tds = {}
-        for suffix, label in RATES:
+        for suffix in RATES:
             tds[suffix] = last_td(folder / f"rate_{setting}_{suffix}.txt")
             _emit(f"td_{setting}_{suffix}_ps", tds[suffix], 1e12)
         change[setting] = abs(tds["5g"] - tds["1g"])
