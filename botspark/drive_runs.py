@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from botspark import measure  # noqa: E402
+from botspark import stress as stress_devices  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "benches" / "scheme" / "cells"
@@ -36,57 +37,21 @@ def load(path):
     return record
 
 
-def devices(cell, instance):
-    """(kind, name, terminal nets as recorded) of each transistor in a subcircuit."""
-    text = (CELLS / f"{cell}.sp").read_text()
-    ports, found = None, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            ports = [w.lower() for w in words[2:]]
-            continue
-        if ports is None or not words[0].upper().startswith("X"):
-            continue
-        model = next((w for w in words[1:] if w in ("npn13G2", "sg13_lv_nmos", "sg13_lv_pmos")), None)
-        if model is None:
-            continue
-        nets = words[1:5]
-
-        def net(name):
-            name = name.lower()
-            return ports_map[name] if name in ports_map else f"{instance}.{name}"
-        ports_map = {p: TOP[instance][i] for i, p in enumerate(ports)}
-        found.append((model, words[0], [net(n) for n in nets]))
-    return found
-
-
 TOP = {
-    "xdrv": ["tp", "tn", "off_en", "v1", "nb", "drv", "drvh", "dref", "vccd", "vdd", "0"],
-    "xsw": ["drv", "drvh", "dref", "nb", "ant", "vcca", "vddw", "0"],
+    "xdrv": ("onoff_driver", ["tp", "tn", "off_en", "v1", "nb", "drv", "drvh", "dref", "vccd", "vdd", "0"]),
+    "xsw": ("cascode_switch", ["drv", "drvh", "dref", "nb", "ant", "vcca", "vddw", "0"]),
 }
-
-
-def voltage(record, net):
-    if net == "0":
-        return np.zeros_like(record["time"])
-    return record[net]
 
 
 def stress(record):
     """Largest npn13G2 Vce and largest sg13_lv terminal-pair voltage, with their devices."""
-    vce, mos = {}, {}
-    for instance, cell in (("xdrv", "onoff_driver"), ("xsw", "cascode_switch")):
-        for model, name, nets in devices(cell, instance):
-            v = [voltage(record, n) for n in nets]
-            label = f"{instance}.{name.lower()}"
-            if model == "npn13G2":
-                vce[label] = float(np.max(v[0] - v[2]))
-            else:
-                pairs = [np.max(np.abs(a - b)) for k, a in enumerate(v) for b in v[k + 1:]]
-                mos[label] = float(max(pairs))
-    return measure.worst(vce, "max"), measure.worst(mos, "max")
+    cells = stress_devices.read_cells(CELLS)
+    hbts, mos = [], []
+    for instance, (cell, nets) in TOP.items():
+        for kind, name, terminals in stress_devices.stressed_devices(cells, (instance, cell, nets)):
+            (hbts if kind == "hbt" else mos).append((name, terminals))
+    vce = {name: float(np.max(wave)) for name, wave in measure.hbt_vce(record, hbts).items()}
+    return measure.worst(vce, "max"), measure.terminal_voltage_max(record, mos)
 
 
 def last_trigger(record):
