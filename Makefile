@@ -10,16 +10,22 @@ SIM := signoff sim $(CONFIG)
 # signoff sim exits non-zero when a row is missed; the plot is still wanted then
 run: layout
 	-$(SIM) pulse --corner tt --at ftrig_ghz=5.2
-	$(PYTHON) -m botspark.plots pulse build/signoff/botspark.sim.pulse/spec/pulse/tt_ftrig_ghz_5.2 doc/pulse_tt.png "schematic, supply short extracted; make run (pulse bench, tt, 5.2 GHz)"
+	$(PYTHON) -m botspark.plots pulse build/signoff/botspark.sim.pulse/spec/pulse/tt_ftrig_ghz_5.2 doc/pulse_tt.png "extracted driver, switch, short; make run (pulse bench, tt, 5.2 GHz)"
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first one fails, and the verdict is theirs
+# Both configurations run side by side, each into its own log that is printed when both
+# are done, because the extracted core roughly doubled the simulation time. Each runs even
+# when the other fails, and the verdict is theirs.
 signoff: layout
-	status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE) || status=1; exit $$status
+	mkdir -p build
+	signoff run $(CONFIG) > build/signoff-botspark.log 2>&1 & botspark=$$!; \
+	signoff run $(CORE) > build/signoff-core.log 2>&1 & core=$$!; \
+	status=0; wait $$botspark || status=1; wait $$core || status=1; \
+	cat build/signoff-botspark.log build/signoff-core.log; exit $$status
 
 # runs kept for the design review findings (results in doc/)
 td-v1:
@@ -63,14 +69,19 @@ scheme:
 	$(SCHEME) td --corner tt
 	$(SCHEME) drive_block --corner tt
 
-# drawn supply short; the script writes the GDS last, so a missing file means that it stopped early
+# drawn blocks; each script writes its GDS last, so a missing file means that it stopped early
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := supply_short cascode_switch onoff_driver
 layout:
-	rm -f build/layout/supply_short.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/supply_short.tcl < /dev/null
-	test -s build/layout/supply_short.gds
+	for block in $(DRAWN); do \
+	  rm -f build/layout/$$block.gds; \
+	  $(MAGIC) layout/$$block.tcl < /dev/null && test -s build/layout/$$block.gds || exit 1; \
+	done
 
 layout-png: layout
-	klayout -zz -r tools/layout_png.py -rd gds=build/layout/supply_short.gds -rd png=doc/layout_supply_short.png
+	for block in $(DRAWN); do \
+	  klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/layout_$$block.png || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -9,6 +9,7 @@ botspark core bench: whole circuit with the drawn blocks, four triggers at ftrig
 * signoff supplies only the drawn core's blocks here
 .include cells/trig_chain.sp
 .include cells/td_dac.sp
+.include cells/coil_q10.sp
 .include benches/stress.inc
 
 .control

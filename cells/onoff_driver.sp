@@ -1,5 +1,5 @@
 * ON/OFF driver: peaked drive DRV and its held copy DRVH
-.subckt onoff_driver TP TN OFF_EN NB DRV DRVH VCC VSS
+.subckt onoff_driver TP TN OFF_EN NB DRV DRVH VCOIL DRVC VCC VSS
 
 * steering pair, MOS switches under npn13G2 cascodes
 * TN idles the current in the coil side, so the rising trigger turns it off and DRVC kicks up
@@ -19,14 +19,14 @@ XQ4 VDUMP VBD E4 VSS npn13G2 Nx=2
 * 7.5 ohm in series with the coil drops DRVC by a further 60 mV while the coil side
 * conducts, so DRVH idles clear of the lowest V1
 XRS VCC VCOIL VSS rsil w=6u l=5u b=0
-XLC VCOIL DRVC VSS coil_q10
-* damping across the coil, about 360 ohm
+* damping across the top level's coil, about 360 ohm
 XRP VCOIL DRVC VSS rppd w=2u l=2.5u b=0
 * dummy load, same DC drop as the coil side
 XRD VCC VDUMP VSS rsil w=2u l=5.8u b=0
 
 * cascode base near 1.95 V, keeps Q3 under 1.5 V at the bump peak at tt
-XRB1 VCC VBD VSS rppd w=1u l=0.2u b=0
+* XRB1 gives 121 ohm at 0.5 um, the shortest rppd that the kit allows (Rppd.e), so it is 1.64 um wide
+XRB1 VCC VBD VSS rppd w=1.64u l=0.5u b=0
 XRB2 VBD VSS VSS rppd w=1u l=6.7u b=0
 XCB VBD VSS cap_cmim w=12u l=12u
 
@@ -55,9 +55,4 @@ XCVB VCCB VSS cap_cmim w=75u l=75u m=4
 XRVB VCC VCCB VSS rsil w=10u l=2.8u b=0
 XCVF VCCF VSS cap_cmim w=36u l=36u
 XRVF VCC VCCF VSS rsil w=20u l=0.6u b=0
-
-* wire estimates
-CW1 DRVC VSS 3f
-CW2 DRV VSS 8f
-CW3 DRVH VSS 8f
 .ends onoff_driver

@@ -2,22 +2,7 @@
 
 drc off
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# metal from bottom to top over the whole box, vias inset so that every metal encloses them
-proc stack {bottom top x1 y1 x2 y2} {
-    set metals {m1 m2 m3 m4 m5 m6}
-    set vias {via1 via2 via3 via4 via5}
-    for {set level $bottom} {$level <= $top} {incr level} {
-        rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
-    }
-    for {set level $bottom} {$level < $top} {incr level} {
-        rect [lindex $vias [expr {$level - 1}]] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
-    }
-}
+source layout/common.tcl
 
 # banks: name, MIM w and l, columns, rows, rsil w and l (um), as in cells/supply_short.sp
 # gencell clamps a cap_cmim to 30 um, while the kit's deck allows a MIM of up to

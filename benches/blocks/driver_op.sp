@@ -8,7 +8,8 @@ VTP TP 0 {tp*vdd}
 VTN TN 0 {(1-tp)*vdd}
 VOFF OFF_EN 0 {vdd}
 IBIAS VCC IBIAS 100u
-XDRV TP TN OFF_EN NB DRV DRVH VCC 0 onoff_driver
+XDRV TP TN OFF_EN NB DRV DRVH VCOIL DRVC VCC 0 onoff_driver
+XLC VCOIL DRVC 0 coil_q10
 XDAC VDD VDD VDD VDD VDD VDD IBIAS NB V1DAC VCC VDD 0 td_dac
 * the switch's pair inputs as load
 XSW DRV DRVH V1DAC NB ANT VCC VDD 0 cascode_switch
@@ -24,9 +25,9 @@ foreach level 1 0
   let tail_vds = v(xdrv.tail)
   let m1_vds = v(xdrv.e3) - v(xdrv.tail)
   let m2_vds = v(xdrv.e4) - v(xdrv.tail)
-  let q3_vce = v(xdrv.drvc) - v(xdrv.e3)
+  let q3_vce = v(drvc) - v(xdrv.e3)
   let q4_vce = v(xdrv.vdump) - v(xdrv.e4)
-  let coil_drop = v(vcc) - v(xdrv.drvc)
+  let coil_drop = v(vcc) - v(drvc)
   print tail_vds
   print m1_vds
   print m2_vds

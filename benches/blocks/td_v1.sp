@@ -22,7 +22,8 @@ CA NA3 VCCA 30.9f
 VMS NA3 ANT 0
 
 XCHAIN TRIG TP TN VDD 0 trig_chain
-XDRV TP TN OFF_EN NB DRV DRVH VCC 0 onoff_driver
+XDRV TP TN OFF_EN NB DRV DRVH VCOIL DRVC VCC 0 onoff_driver
+XLC VCOIL DRVC 0 coil_q10
 XSW DRV DRVH V1 NB ANT VCCA VDD 0 cascode_switch
 * DAC for the bias diode and REF, its own V1 unused
 XDAC VDD VDD VDD VDD VDD VDD IBIAS NB V1DAC VCC VDD 0 td_dac
