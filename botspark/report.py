@@ -73,6 +73,17 @@ def typical_table(spec, limits):
     return "\n".join(lines)
 
 
+def views(config):
+    """Which blocks the whole-circuit runs simulate extracted and which as schematics."""
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    models = {"coil_q10"}
+    schematic = [name for name in config["library"]["cells"] if name not in drawn and name not in models]
+    text = f"{', '.join(drawn) or 'no block'} extracted"
+    if schematic:
+        text += f", {', '.join(schematic)} as schematics"
+    return text
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     report_path = Path(argv[0] if argv else "build/signoff/botspark/report.json")
@@ -89,7 +100,7 @@ def main(argv=None):
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
     spec = report_path.parent / "spec"
-    body = (f"At typical (tt, both trigger rates), schematic blocks with the supply short extracted:\n\n"
+    body = (f"At typical (tt, both trigger rates), {views(own)}:\n\n"
             f"{typical_table(spec, limits)}\n\n"
             f"Every corner, as signoff judged it (the status is signoff's own; every row that is "
             f"not met is in signoff/pending):\n\n{table(report, limits)}")

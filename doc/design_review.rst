@@ -144,10 +144,12 @@ Review of the first cut and of the revised plan
 
 The first cut was read as a design review (cases C1 to C8), and the plan
 revised from it was reviewed again (R18 to R27). The sign-off circuit is still
-the first cut: the repairs were tried as the candidate drive scheme in
-``benches/scheme/`` (``doc/drive_scheme.md``), which does not yet meet the rows
+the first cut, now with its driver, switch and supply short drawn and
+extracted. The repairs were tried as the candidate drive scheme in
+``benches/scheme/`` (``doc/drive_scheme.md``) and as an npn13G2 coil pair in
+the first cut's own driver (``doc/design_notes.md``). Neither meets the rows
 that the first cut meets, so most cases below are open and listed in
-``signoff/pending``.
+``signoff/pending``, with their attempts in ``doc/design_notes.md``.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +168,11 @@ that the first cut meets, so most cases below are open and listed in
      - Open. The S3 candidate has an npn13G2 coil pair behind a cascoded
        level shift and hangs the coil 0.6 V below VCC, but its threshold
        stage gives 6 to 10 ps current edges and antenna peaks of 12.4 and
-       15.1 mA at ss_hot and ss_cold (1.0 GHz).
+       15.1 mA at ss_hot and ss_cold (1.0 GHz). The same level shift and an
+       npn13G2 pair under the first cut's cascodes cut the rise at tt to
+       4.6 to 5.0 ps and raised the peak to 28 to 31 mA, but flattened the
+       td law to 7 to 9 ps/V and gave no pulse at ss_hot, so it was not
+       kept.
      - ``make scheme`` (drive_block), pulse bench at every corner
    * - C2
      - V1 on the steering pairs' other input moves their common emitter with
@@ -182,9 +188,13 @@ that the first cut meets, so most cases below are open and listed in
      - sg13_lv devices beyond the kit's 1.5 V: the Q2 base sink, the DAC's
        PMOS mirror from VCC, the DRV and DRVH pulldowns.
      - high
-     - Open in the sign-off circuit (mos_v 1.96 V at tt in the Q2 base
-       sink). The candidate DAC uses sg13_hv devices on every 2 V node and
-       the candidate switch takes Q2's base from an rppd and rhigh divider.
+     - Partly fixed: Q2's base comes from an rppd and rhigh divider, so the
+       1.96 V sink is gone. The dump-side switch XM2 (its drain floats with
+       Q4's emitter while it is off) and the DRV and DRVH pulldowns remain,
+       1.74 V at tt with the driver extracted. Cascodes under the pulldowns
+       were tried in sg13_lv (their drain junctions still see DRV's peak)
+       and sg13_hv (rise 20 ps); the candidate DAC uses sg13_hv devices on
+       every 2 V node.
      - mos_v row (pulse bench, every sg13_lv device, every terminal pair,
        from ``benches/stress.inc``)
    * - C4
@@ -198,19 +208,23 @@ that the first cut meets, so most cases below are open and listed in
      - td moves with the trigger rate (B31 at tt: 11.75 ps at 1.0 GHz,
        13.32 ps at 5.2 GHz).
      - high
-     - Open in the sign-off circuit. S3 gets 0.08 ps at tt on its monotonic
-       branch and 0.37 to 0.85 ps at the fast corners.
+     - Open in the sign-off circuit. At the last trigger of a 5.2 GHz train
+       the coil node is still 31 to 50 mV under its 1.0 GHz level, so DRV's
+       baseline moves B31's crossing. A stronger DRVH reset (1.59 ps) and a
+       damped 200 pF on VDD (1.61 ps) did not help. S3 gets 0.08 ps at tt on
+       its monotonic branch and 0.37 to 0.85 ps at the fast corners.
      - td_rate row (rate bench, A0 and B31, every corner)
    * - C6
      - The OFF level is 0.32 to 0.37 of the switch-current peak, not near 0.5.
      - medium
-     - Open. The switch is not drawn, so the bound was computed at the
-       schematic's ANT capacitance instead (Q2 at Nx = 8, about 18 fF, and
-       4 fF of wire): the fixture's any-shape bound is 6.7 dB at 16 fF and
-       falls further above it, and a single OFF step gives at most 5.0 dB at
-       20 fF (``loop_budget.py --bound`` of the plan's analysis, run once).
-       The first cut's best code reaches 5.2 dB at tt, near that bound and
-       under the 12 dB row.
+     - Out of reach with Q2 on ANT. The drawn switch puts 4.3 fF of wiring
+       on ANT beside Q2 at Nx = 8 (about 18 fF), so ANT carries about 22 fF:
+       the fixture's any-shape bound is 6.7 dB at 16 fF and falls further
+       above it, and a single OFF step gives at most 5.0 dB at 20 fF
+       (``loop_budget.py --bound`` of the plan's analysis, run once). A
+       plateau tail of 6, 9 and 10.5 mA instead of 7.5 mA gave 5.35, 5.16
+       and 4.93 dB at tt against 4.98 dB, near that bound and under the
+       12 dB row.
      - ring row
    * - C7
      - Q3 reaches 1.67 V and QE1 1.53 V at ff_cold with the bump on the coil
@@ -223,7 +237,9 @@ that the first cut meets, so most cases below are open and listed in
    * - C8
      - Power 56.6 mW at tt, the driver 27 mW.
      - medium
-     - Open. The S3 driver draws 30 to 35 mW.
+     - Open. A 3 mA DRV pulldown instead of 5 mA gave 55.1 mW with the
+       pulses kept at tt, and a smaller coil tail as well lost pulses. The S3
+       driver draws 30 to 35 mW.
      - power row
    * - R18
      - V1 as DRV's DC level needs the coil node above VCC at ss_cold.

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The sign-off runs five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), in which process, supplies, temperature and passives move together. The specification's ranges also let them move against each other, so each block's shortest bench was run once more, outside CI, at six crossed corners (benches/crossed/corners.toml). `make crossed` repeats the runs of the sign-off circuit and leaves its logs in build/crossed/. The candidate blocks of benches/scheme were run at the same corners from benches/scheme/scheme.toml (`signoff sim benches/scheme/scheme.toml BENCH --corner CORNER`). Every figure here is schematic.
+The sign-off runs five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), in which process, supplies, temperature and passives move together. The specification's ranges also let them move against each other, so each block's shortest bench was run once more, outside CI, at six crossed corners (benches/crossed/corners.toml). `make crossed` repeats the runs of the sign-off circuit and leaves its logs in build/crossed/. The candidate blocks of benches/scheme were run at the same corners from benches/scheme/scheme.toml (`signoff sim benches/scheme/scheme.toml BENCH --corner CORNER`). The sign-off circuit's runs take the driver, the switch and the supply short as their extracted netlists, because benches/crossed/crossed.toml carries their layout keys, and the trigger chain and the DAC as schematics. The runs of the candidate blocks are schematic.
 
 | Corner | Process | VDD (V) | VCC (V) | Temperature (C) | rppd, MIM | HBT |
 |---|---|---|---|---|---|---|
@@ -13,7 +13,7 @@ The sign-off runs five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), in which 
 
 ## What failed
 
-- The whole circuit (td bench) gives no usable td law at ss_hot_rlow (every code lands on 19.3 to 19.5 ps of later ringing), nor at ff_cold_rhigh and fs_hot_high, where range A runs from 13.6 or 14.1 ps up to about 19.8 ps and B31 falls back to 10.7 ps at ff_cold_rhigh. It works at ss_cold_high, ff_hot_low and sf_cold_low, with ranges of 9.2 to 12.6 ps. These are the first cut's known corner failures (signoff/pending: corners).
+- The whole circuit (td bench) gives no usable td law at ss_hot_rlow, where the OFF edge of A0 drops the switch current by less than a tenth of its ON step and the post stops there, nor at ff_cold_rhigh, where td falls with the code in both ranges (A from 11.45 to 10.21 ps, B from 11.64 to 10.03 ps), nor at fs_hot_high, where range A runs from 12.9 to 19.1 ps with steps of up to 0.28 ps. It works at ss_cold_high, ff_hot_low and sf_cold_low, with ranges of 9.1 to 13.6 ps. These are the first cut's known corner failures (signoff/pending: corners).
 - The first cut's DAC follows rppd: A0 lies 161 mV above REF at ss_hot_rlow and 335 mV at ff_cold_rhigh. The candidate DAC has the same spread: B31 lies 419 to 601 mV below VCC (signoff/pending: rppd_spread).
 - The first cut's driver tail keeps only 0.077 V at ss_hot_rlow and sf_cold_low.
 - The first cut's trigger chain toggles at every crossed corner, but with 23 to 26 ps of skew at ss_hot_rlow and sf_cold_low. The candidate chain puts 1.52 V across a device at ss_cold_high and gives TN a 40.8% duty at sf_cold_low (signoff/pending: crossed_corners).
@@ -25,12 +25,12 @@ The sign-off runs five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), in which 
 
 | Corner | A0 | A31 | B0 | B31 | largest step | smallest step |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 9.16 | 11.55 | 9.68 | 12.57 | 0.110 | 0.070 |
-| ff_hot_low | 10.25 | 12.66 | 10.71 | 13.53 | 0.104 | 0.063 |
-| ss_hot_rlow | 19.32 | 19.48 | 19.43 | 19.45 | 0.016 | -0.003 |
-| ff_cold_rhigh | 13.57 | 19.85 | 16.37 | 10.70 | 0.295 | -0.573 |
-| sf_cold_low | 9.19 | 11.47 | 9.66 | 12.21 | 0.092 | 0.062 |
-| fs_hot_high | 14.08 | 19.84 | 16.49 | 20.52 | 0.254 | 0.093 |
+| ss_cold_high | 9.42 | 11.43 | 9.79 | 12.18 | 0.086 | 0.056 |
+| ff_hot_low | 10.62 | 12.97 | 11.13 | 13.55 | 0.082 | 0.069 |
+| ss_hot_rlow | no OFF edge, and the post stopped there | | | | | |
+| ff_cold_rhigh | 11.45 | 10.21 | 11.64 | 10.03 | -0.019 | -0.158 |
+| sf_cold_low | 9.11 | 11.35 | 9.55 | 12.02 | 0.086 | 0.060 |
+| fs_hot_high | 12.88 | 19.11 | 14.09 | 19.69 | 0.279 | 0.086 |
 
 ## Driver
 

@@ -147,3 +147,50 @@ Symptom: behavioural sources that tracked the largest terminal voltage of every 
 Cause: each probe's expression depended on dozens of nodes, so every Newton step evaluated hundreds of derivatives, and ngspice repeats netlist measures after `linearize`.
 
 Fix: benches/stress.inc only saves the nets of every sg13_lv device and HBT, the pulse and core benches write the transient as a raw file before linearizing, and the figures take the largest terminal voltage and Vce in Python. The run time is back to that of the bench without probes.
+
+## Switch layout
+
+- Symptom: the first DRC of the switch had 42 Cnt.b and 30 V1.b errors where the side VSS straps meet the bottom strap and the tails' source bars. Cause: Magic cuts a painted contact or via area into rectangles and fills each with its own array, so where two painted areas overlap, squares of neighbouring arrays come closer than 0.18 um (Cont) or 0.22 um (Via1). Fix: the metals of crossing straps overlap, but their contact and via areas are kept apart.
+- Symptom: one TM1.b error (1.64 um space or notch) at the corner of the base capacitor XCB2. Cause: the TopMetal1 of the B2 stack stopped 1.2 um below the capacitor cell's own TopMetal1 and was wider than the connector between them, which left a notch. Fix: the stack and the connector share their left edge.
+- Symptom: the first extraction gave 8.2 fF between DRV and DRVH, 8.0 fF between DRVH and V1 and 7.9 fF between EI and EP. Cause: the base buses ran 0.3 um apart to the block's right edge for their labels, and the emitter buses 0.5 um apart over 47 um. Fix: each base bus ends at its last device and is labelled there, and the emitter buses lie 1.5 um apart, nearest the row, which leaves 0.7, 0.5 and 4.8 fF.
+- Symptom: LVS found the port DRVH joined to a tail and two emitters. Cause: the Metal2 riser from XMI to the EI bus, 4 um wide on the centre line, touched the base stub of XQP1B once the base buses moved below the emitter buses. Fix: the riser is 3 um wide.
+
+## Driver layout
+
+- Symptom: the kit's rppd PCell printed 'Length < 0.5' for XRB1 (1 x 0.2 um) and drew it 0.5 um long, which the kit's model puts at 199 ohm instead of 121 ohm, so LVS would have failed on its length. Cause: the kit allows no rppd shorter than 0.5 um (Rppd.e, SalBlock length), while the model takes any length. Fix: XRB1 is 1.64 x 0.5 um, 121.45 ohm against 121.47 ohm at tt in the kit's model, and the schematic says so.
+- Symptom: the first DRC of the driver gave npnG2.d1 (GatPoly 0.9 um from TRANS) and then EXTB.c (EXTBlock 0.31 um from pSD) at the dump rsil XRD over XQ4. Cause: the rsil's head poly and its EXTBlock reach 0.35 um and 0.53 um beyond its body, towards the HBT's TRANS and pSD ring. Fix: XRD moved 0.7 um up.
+- Symptom: with the first drawn driver the whole circuit at tt and 5.2 GHz gave 19.8 mA on A0's last pulse and only 1 of 4 pulses of 20 mA, against 22.4 mA with the driver's schematic. Cause: the wiring on the gate side of the pair. With the driver's wiring capacitors removed from the netlist one net group at a time (A0 alone), those on TP, TN, OFF_EN and NB gave back 3.2 to 3.5 mA, those on G1 alone 1.0 mA for its 3.1 fF (G1 settles through 400 ohm within the trigger's low time), and those on DRVC, DRV and DRVH none (without them the peak fell by 1.0 to 1.4 mA). The gate lanes ran 0.6 um apart from a common left end, which put 13.3 fF on TN, 4.4 fF of it to NB. Fix: each lane spans only its drops at a 2 um pitch, XM2's gate pad moved to its right side, as XM1's is, and XMG and XRG 1 um closer to XM1's pad. TP went from 8.7 to 6.8 fF, TN from 13.3 to 9.4 fF and TN to NB from 4.4 to 2.2 fF, and A0's peak is 20.9 mA with 4 of 4 pulses.
+
+## An npn13G2 coil pair in the first cut's driver
+
+Symptom: the first cut's coil pair is a pair of sg13_lv switches under npn13G2 cascodes. They cut the coil current over about 18 ps, their tail keeps only 0.13 V at tt and 0.07 V at ss_cold, and the dump-side switch XM2 sees 1.78 V while it is off, because Q4's emitter floats up to about 0.1 V under VBD.
+
+Cause: MOS switches driven from the 1.2 V trigger chain need most of the tail's headroom, and nothing holds an off cascode's emitter.
+
+Attempt: the candidate S3's level shift (two 2.5 mA sides into 120 ohm, 0.45 V under VCC) drives an npn13G2 pair (Nx = 2) under the first cut's cascodes, and the first cut's followers, threshold and DAC stay. Private runs of the whole circuit, switch extracted, driver on its schematic, pulse bench at tt and 5.2 GHz:
+
+| Coil tail | Extra capacitance on DRVC | Chain | Bump (V) | Peak (mA) | Rise (ps) | FWHM (ps) | Switch edge (ps) | td A0, B31 (ps) |
+|---|---|---|---|---|---|---|---|---|
+| first cut (MOS switches, 9.5 mA nominal) | none | first cut | 0.61 | 22.4 to 26.7 | 5.47 to 6.31 | 5.58 to 5.82 | 6.35 to 7.13 | 9.40, 12.05 |
+| 6 mA | none | first cut | 0.72 | 28.3 to 31.1 | 4.57 to 5.03 | 4.87 to 5.22 | 5.57 to 6.09 | 9.90, 10.85 |
+| 4.5 mA | none | first cut | 0.62 | 28.3 to 31.1 | 4.69 to 5.04 | 4.97 to 5.53 | 5.67 to 6.01 | 8.98, 10.01 |
+| 3.5 mA | none | first cut | 0.52 | 26.2 to 30.3 | 4.70 to 5.27 | 5.09 to 5.40 | 5.46 to 6.04 | 8.44, 9.41 |
+
+The edge is what the review asked for, but the sharper bump flattens the td law. The td_v1 bench gives 7 to 9 ps/V at tt against the first cut's 11 ps/V, and at ff_cold td hardly moves (3.5 mA: 8.9 to 7.9 ps over 0.10 to 0.40 V above REF). A capacitor on DRVC widens the bump again (6 mA with 15 fF: 11.0 to 8.8 ps at tt), and that version, with the candidate trigger chain, was run over every row (`signoff run --only spec` on a private configuration). It met td_step_max at every corner, which the first cut does not, but lost more than it won: the 64-trigger train stopped with 'timestep too small' at 14.5 ns in the new pair, ss_hot at 1.0 GHz gave no pulse and ss_cold 6.1 mA, Q3 reached 1.56 V at ff_cold, the td law reversed at ff_cold and ff_hot (td_monotonic -0.04 ps) and td moved by up to 4.6 ps with the trigger rate.
+
+Fix: none kept. The sign-off driver keeps its MOS switches. The figures above stand as attempts on the rise, peak and mos_v rows below.
+
+## Rows still missed after three attempts
+
+Each row below is still in signoff/pending. Its attempts are the runs recorded here, in doc/drive_scheme.md and in doc/crossed_corners.md, and the best figure is the best any attempt reached, with where it came from.
+
+| Row | Analysis | Attempts | Best figure |
+|---|---|---|---|
+| rise (4 ps) | The loop alone, driven by 2 ps ramps, rises in 3.1 to 3.8 ps for 0 to 20 fF on ANT (the plan's loop budget), so the switch current must rise in about 2 ps. Every scheme tried gives 4.6 ps or more. | S2 (7.1 to 8.6 ps edges), S3 in nine iterations (7.4 to 8.7 ps), the comparator-free scheme (4.7 to 8.8 ps), the npn13G2 coil pair in the first cut (above) | 4.57 ps at tt (npn13G2 coil pair, 6 mA, schematic driver); the sign-off circuit gives 5.1 to 6.7 ps at tt |
+| function_corners, peak_current, fwhm at ss_hot and ss_cold | The first cut's tail has 0.07 V at ss_cold and its trigger chain stops toggling TN there. | S3 (15.1 and 15.5 mA at ss_cold, 1.0 GHz), the candidate chain with the first-cut driver (18.3 mA at tt), the npn13G2 coil pair with the candidate chain (6.1 mA at ss_cold, none at ss_hot) | 15.5 mA at ss_cold (S3, block run) |
+| ringing (12 dB) | The fixture's any-shape bound is 6.7 dB with 16 fF on ANT and less at the schematic's 22 fF (Q2's collector and 4.3 fF of extracted ANT wiring), and a single OFF step gives at most 5.0 dB at 20 fF (plan's loop budget, `--bound`). | plateau tail of 6, 9 and 10.5 mA against 7.5 mA (5.35, 5.16 and 4.93 dB against 4.98 dB at tt, schematic switch, ring bench), the npn13G2 coil pair (3.9 dB at tt, 8.7 dB at ff_cold) | 5.35 dB at tt (6 mA plateau), near the single-step bound; out of reach with Q2 on ANT |
+| mos_v (1.5 V) | DRV and DRVH peak at 1.6 to 1.7 V because the coil node rests at VCC, and every nMOS on them has its drain junction to VSS across that. | Q2's base from an rppd and rhigh divider (kept: 1.96 V gone, XM2 then largest at 1.78 V), bleeds on the cascode emitters with sg13_lv cascodes at VDD under the pulldowns (1.62 V across the cascode's drain junction, and B31 lost three of four pulses), sg13_hv cascodes (rise 20 ps, 16.5 mA), the npn13G2 coil pair (1.74 V, the pulldowns) | 1.33 V in S3 (block run, coil hung 0.6 V under VCC); 1.74 V in the sign-off circuit at tt |
+| td_rate (0.1 ps) | At the last trigger of a 5.2 GHz train the coil node is still 31 to 50 mV under its 1.0 GHz level and TN overshoots to 1.26 V, so DRV's baseline sits 42 mV lower. B31's V1 lies near the foot of the bump, where 42 mV moves td by about 1.6 ps (rate-diagnosis run, tt). | DRVH reset three times stronger (1.59 ps), 200 pF with 2.2 ohm on VDD inside the switch (1.61 ps against 1.63 ps, so VDD's ring is not the cause), S3's slow release of the coil current (0.08 ps at tt, block run) | 0.06 ps at tt (S3, block run); 1.6 ps in the sign-off circuit |
+| power (50 mW) | The driver draws about 27 mW, the dump current 18 mW at 1.2 V. | DRV pulldown 3 mA instead of 5 mA (55.1 mW, pulses kept at tt), the same with a 7.5 mA coil tail (19.4 mA, one pulse of four), S3 (driver 32 to 42 mW) | 55.1 mW at tt (schematic driver) |
+| vce (1.5 V) | The coil bump rides on a coil node at VCC, so Q3 carries VCC plus the bump less VBD's Vbe. | S3 with the coil hung 0.6 V under VCC (QFI 1.61 V at ss_cold), S3 with the VCF bleed (1.47 V at ss_cold, 1.46 V at ff_cold), the npn13G2 coil pair (1.56 V at ff_cold) | 1.47 V (S3, block runs at tt, ss_cold and ff_cold) |
+| td_a_low, td_b_low, td_b_high, td_step_max, td_monotonic | The narrowest switch-current pulse is about two edges wide (8 to 9 ps), and the td law of the first cut flattens or folds over at the fast and slow corners. | S3 with its own DAC (8.5 to 16.9 ps at tt, V1 for 10 ps moving 0.2 V between ss_cold and ff_cold), the npn13G2 coil pair with three coil tails and three DRVC capacitors (7 to 9 ps/V), the candidate DAC at the crossed corners | 7.8 ps narrowest (S3 attempt 7); td_step_max met at every corner by the npn13G2 coil pair with 15 fF |
