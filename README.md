@@ -125,15 +125,15 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic an
 
 ## Bench CPU time
 
-The time of each bench's ngspice runs in one CI run, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` prints for both configurations after its run). Every ngspice run is single-threaded and signoff runs up to eight at once. The table is from `.ci/run` on a clean clone on an 8-core machine before this version landed, which took 15 minutes of wall time in all; CI prints the same tables for its own run.
+The time of each bench's ngspice runs in one CI run, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` prints for both configurations after its run). Every ngspice run is single-threaded and signoff runs up to eight at once. The table is from `.ci/run` on a clean clone on an 8-core machine before this version landed, which took 24 minutes of wall time in all. The two configurations run side by side there, because the extracted driver and switch are simulated finger by finger and roughly doubled the time. CI prints the same tables for its own run.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| botspark | pulse | 11 | 23.3 |
-| botspark | ring | 5 | 11.3 |
-| botspark | tdmsb | 16 | 9.9 |
-| botspark | rate | 5 | 9.2 |
-| botspark | td | 5 | 5.8 |
-| botspark | train | 1 | 2.6 |
-| core | core | 10 | 14.2 |
-| all | | 53 | 76.3 |
+| botspark | pulse | 11 | 66.8 |
+| botspark | ring | 5 | 22.5 |
+| botspark | rate | 5 | 18.2 |
+| botspark | tdmsb | 16 | 17.6 |
+| botspark | td | 5 | 10.7 |
+| botspark | train | 1 | 8.2 |
+| core | core | 10 | 49.7 |
+| all | | 53 | 193.7 |

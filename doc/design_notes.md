@@ -194,3 +194,11 @@ Each row below is still in signoff/pending. Its attempts are the runs recorded h
 | power (50 mW) | The driver draws about 27 mW, the dump current 18 mW at 1.2 V. | DRV pulldown 3 mA instead of 5 mA (55.1 mW, pulses kept at tt), the same with a 7.5 mA coil tail (19.4 mA, one pulse of four), S3 (driver 32 to 42 mW) | 55.1 mW at tt (schematic driver) |
 | vce (1.5 V) | The coil bump rides on a coil node at VCC, so Q3 carries VCC plus the bump less VBD's Vbe. | S3 with the coil hung 0.6 V under VCC (QFI 1.61 V at ss_cold), S3 with the VCF bleed (1.47 V at ss_cold, 1.46 V at ff_cold), the npn13G2 coil pair (1.56 V at ff_cold) | 1.47 V (S3, block runs at tt, ss_cold and ff_cold) |
 | td_a_low, td_b_low, td_b_high, td_step_max, td_monotonic | The narrowest switch-current pulse is about two edges wide (8 to 9 ps), and the td law of the first cut flattens or folds over at the fast and slow corners. | S3 with its own DAC (8.5 to 16.9 ps at tt, V1 for 10 ps moving 0.2 V between ss_cold and ff_cold), the npn13G2 coil pair with three coil tails and three DRVC capacitors (7 to 9 ps/V), the candidate DAC at the crossed corners | 7.8 ps narrowest (S3 attempt 7); td_step_max met at every corner by the npn13G2 coil pair with 15 fF |
+
+## The extracted core doubled the sign-off's run time
+
+Symptom: with the driver and the switch extracted, the pulse bench at tt and 5.2 GHz took 142 s against 61 s on their schematics, and the benches of both configurations took 194 CPU minutes in CI against 76 before.
+
+Cause: Magic extracts every MOS finger as a device of its own, so the extracted driver and switch hand ngspice about 200 PSP instances where the schematics had about 25, and the switch's 68-finger VDD capacitor alone adds 68.
+
+Fix: `make signoff` runs the two configurations side by side, which brought CI on a clean clone to 24 minutes on 8 cores. Drawing the VDD capacitor with fewer, wider fingers would save about a tenth more.
