@@ -27,32 +27,32 @@ signoff: layout
 	status=0; wait $$botspark || status=1; wait $$core || status=1; \
 	cat build/signoff-botspark.log build/signoff-core.log; exit $$status
 
-# runs kept for the design review findings (results in doc/)
-td-v1:
+# runs kept for the design review findings (results in doc/); they simulate the drawn blocks' GDS
+td-v1: layout
 	$(SIM) td_v1 --corner tt
 
-dac-op:
+dac-op: layout
 	$(SIM) dac_op --corner tt
 
-driver-op:
+driver-op: layout
 	$(SIM) driver_op --corner tt
 	$(SIM) driver_op --corner ss_cold
 	$(SIM) driver_op --corner ff_cold
 
-vcca-impedance:
+vcca-impedance: layout
 	$(SIM) vcca_impedance --corner tt
 
-vce:
+vce: layout
 	$(SIM) pulse --corner tt --at ftrig_ghz=5.2
 
-chain:
+chain: layout
 	$(SIM) trig_chain_tb --corner tt
 
 # each block's shortest bench once at the crossed corners (doc/crossed_corners.md), outside CI
 CROSSED := signoff sim benches/crossed/crossed.toml
 CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_rlow ff_cold_rhigh sf_cold_low fs_hot_high
 CROSSED_BENCHES := dac_op vcca_impedance trig_chain_tb driver_op td
-crossed:
+crossed: layout
 	mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  $(CROSSED) $$bench --corner $$corner > build/crossed/$$bench.$$corner.txt 2>&1; \
