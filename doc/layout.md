@@ -2,6 +2,16 @@
 
 The ON/OFF driver, the cascode switch and the supply short are drawn, one Magic Tcl script each in layout/, which `make layout` runs from the project root into build/layout/. The scripts share their drawing procedures (layout/common.tcl), and layout/kit_cells.py has KLayout draw the kit's npn13G2, MOS, rppd and rhigh PCells, which Magic reads back with `gds readonly true` so that they keep their layers. Magic's own generators draw the MIMs and rsils. `make layout-png` draws the pictures from the GDS (Activ, GatPoly, Metal5, MIM and TopMetal1 only). Every whole-circuit run of signoff/botspark.toml and signoff/core.toml simulates the three extracted netlists. The peaking coil stays a lumped model in the top level, because Magic extracts no inductance.
 
+`signoff run signoff/core.toml`, as `.ci/run` makes it on a clean clone, checks the three blocks together:
+
+| Block | DRC (kit's KLayout decks, main and maximal) | LVS | Wiring capacitance (pex) | Area |
+|---|---|---|---|---|
+| onoff_driver | no violation | 27 devices and 10 ports match | 475.6 fF | 38401 um2 |
+| cascode_switch | no violation | 19 devices and 8 ports match | 502.8 fF | 16812 um2 |
+| supply_short | no violation | 8 devices and 2 ports match | 870.5 fF | 204254 um2 |
+
+The kit's MIM.gR recommends at most 174800 um2 of MIM on a chip, and its deck sums the MIM of the blocks checked together. The three blocks hold 170580 um2, which is why the switch's bulk VDD decoupling is an nMOS capacitor (below).
+
 ## Supply short
 
 The supply short is the first block of the drawn core. It holds four banks of cap_cmim from VCCA to VSS, each behind its own rsil, so the 1 nH VCCA bond wire sees about 217 pF whose resonance is damped. layout/supply_short.tcl draws it.
@@ -133,11 +143,11 @@ Every port is labelled on its metal in the top cell: DRV, DRVH and V1 on their b
 
 ### Checks
 
-The figures below come from `signoff run build/work/mimwork.toml --only drc,lvs,pex`, a copy of signoff/core.toml with all three drawn cells and no bench or fault, and from the netlist that it writes to build/signoff/mimwork/netlists/cascode_switch.spice. The times are for the three cells together. signoff/core.toml itself was not run for them.
+The figures below come from `signoff run signoff/core.toml` and the netlist that it writes to build/signoff/core/netlists/cascode_switch.spice. The times are for the three cells together.
 
 | Check | Result | Time |
 |---|---|---|
-| drc | no violation in the kit's KLayout decks (main and maximal rule sets), in all three cells, MIM.gR included (170580 um2 of MIM) | 79 s |
+| drc | no violation in the kit's KLayout decks (main and maximal rule sets), in all three cells, MIM.gR included (170580 um2 of MIM) | 133 s |
 | lvs | 19 devices and 8 ports match (parallel halves, rows and fingers merged) | 35 s |
 | pex | 502.8 fF of wiring capacitance (cascode_switch.wiring_fF), capacitance only | 31 s |
 | area | 16812 um2 (cascode_switch.area_um2) | |
@@ -226,7 +236,7 @@ The followers XQE1 and XQE2 stand side by side with identical base stubs onto th
 
 ### Checks
 
-The figures below come from `signoff run --only drc,lvs,pex` on a configuration of the driver alone (signoff/core.toml with `cells = ["onoff_driver"]` and no bench), and from the netlist that `signoff extract` writes to build/extracted/onoff_driver.spice. signoff/core.toml itself was not run for them.
+The figures below come from `signoff run --only drc,lvs,pex` on a configuration of the driver alone (signoff/core.toml with `cells = ["onoff_driver"]` and no bench), and from the netlist that `signoff extract` writes to build/extracted/onoff_driver.spice. The whole `signoff run signoff/core.toml` gives the same DRC, LVS and wiring figures (table at the top).
 
 | Check | Result | Time |
 |---|---|---|
@@ -263,4 +273,4 @@ The pulse bench ran once at tt and 5.2 GHz with `signoff sim CONFIG pulse --corn
 | largest Vce (Q3) | 1.389 V | 1.389 V | 1.387 V | 1.360 V |
 | largest sg13_lv terminal voltage (XM2, B31 off) | 1.783 V | 1.783 V | 1.784 V | 1.735 V |
 
-The drawn driver costs 1.5 mA of A0's peak and 0.4 ps of rise. The capacitance that matters is on the gate side of the pair (TP, TN and G1), not on DRVC, as the design notes record. Other corners and 1.0 GHz were not run with the drawn driver.
+The drawn driver costs 1.5 mA of A0's peak and 0.4 ps of rise. The capacitance that matters is on the gate side of the pair (TP, TN and G1), not on DRVC, as the design notes record. The other corners and 1.0 GHz are in the sign-off runs of signoff/botspark.toml (README).
