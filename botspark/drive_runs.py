@@ -5,6 +5,7 @@ Reads the wrdata records that benches/scheme/drive_block.sp leaves in $SIGNOFF_D
 (or the folder given after the mode) and the driver and switch netlists for the
 device terminals, so every npn13G2 Vce and every sg13_lv terminal pair is covered."""
 
+import functools
 import os
 import re
 import sys
@@ -43,13 +44,20 @@ TOP = {
 }
 
 
-def stress(record):
-    """Largest npn13G2 Vce and largest sg13_lv terminal-pair voltage, with their devices."""
-    cells = stress_devices.read_cells(CELLS)
+@functools.lru_cache(maxsize=None)
+def _stressed(folder):
+    """HBTs and sg13_lv devices of the driver and switch in folder, read once per folder."""
+    cells = stress_devices.read_cells(folder)
     hbts, mos = [], []
     for instance, (cell, nets) in TOP.items():
         for kind, name, terminals in stress_devices.stressed_devices(cells, (instance, cell, nets)):
             (hbts if kind == "hbt" else mos).append((name, terminals))
+    return hbts, mos
+
+
+def stress(record):
+    """Largest npn13G2 Vce and largest sg13_lv terminal-pair voltage, with their devices."""
+    hbts, mos = _stressed(CELLS)
     vce = {name: float(np.max(wave)) for name, wave in measure.hbt_vce(record, hbts).items()}
     return measure.worst(vce, "max"), measure.terminal_voltage_max(record, mos)
 
