@@ -202,3 +202,11 @@ Symptom: with the driver and the switch extracted, the pulse bench at tt and 5.2
 Cause: Magic extracts every MOS finger as a device of its own, so the extracted driver and switch hand ngspice about 200 PSP instances where the schematics had about 25, and the switch's 68-finger VDD capacitor alone adds 68.
 
 Fix: `make signoff` runs the two configurations side by side, which brought CI on a clean clone to 24 minutes on 8 cores. Drawing the VDD capacitor with fewer, wider fingers would save about a tenth more.
+
+## The drawn core passed the kit's MIM area only after the switch lost its MIM bank
+
+Symptom: each block passed DRC alone, but `signoff run signoff/core.toml` failed all three on MIM.gR, with 181830 um2 of MIM against the 174800 um2 that the kit recommends for a chip.
+
+Cause: the deck sums the MIM of the blocks checked together. The supply short holds 144444 um2, the driver's VCC short 23940 um2 and the switch 13446 um2, of which two 75 um MIMs of the VDD bank were 11250 um2.
+
+Fix: the switch's bulk VDD bank is an sg13_lv nMOS capacitor (w = 680 um, l = 2 um, 17.1 pF at 1.2 V), which the 1.2 V rail allows. The core now holds 170580 um2, and the pulse figures at tt moved by at most 0.01 mA and 0.02 ps.
