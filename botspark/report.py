@@ -48,28 +48,46 @@ TYPICAL = [
     ("td_monotonic", "td", "step_min_ps", min),
     ("mos_v", "pulse", "mos_v_max_v", max),
     ("td_rate", "rate", "td_rate_ps", max),
+    ("model_td_a_low", "model", "a_lo_ps", max),
+    ("model_td_a_high", "model", "a_hi_ps", min),
+    ("model_td_b_low", "model", "b_lo_ps", max),
+    ("model_td_b_high", "model", "b_hi_ps", min),
+    ("model_td_step_max", "model", "step_max_ps", max),
+    ("model_td_monotonic", "model", "step_min_ps", min),
+    ("model_agreement", "model", "td_err_ps", max),
+    ("bw10_stretch", "model", "bw10_ghz", min),
+    ("trim_nearest", "trim", "misses", max),
+    ("trim_residual", "trim", "residual_ps", max),
+    ("logic_bench", "logic", "failures", max),
+    ("logic_setup_slack", "flow", "setup_slack_ns", min),
+    ("logic_hold_slack", "flow", "hold_slack_ns", min),
+    ("logic_route", "flow", "violations", max),
 ]
+
+VIEWS = {"model": "model", "trim": "model", "logic": "logic on the model", "flow": "routed logic"}
 
 
 def printed(spec, bench):
-    """Figures printed by the typical runs of one bench: name -> values."""
+    """Figures printed by the typical runs of one bench (post script or command): name -> values."""
     values = {}
-    for log in sorted(spec.glob(f"{bench}/tt*/post.log")):
+    logs = sorted(spec.glob(f"{bench}/tt*/post.log")) + sorted(spec.glob(f"{bench}/tt*/command.log"))
+    for log in logs:
         for line in log.read_text().splitlines():
             name, _, value = line.partition(" = ")
-            if value:
+            if value and not line.startswith("*"):
                 values.setdefault(name.strip(), []).append(float(value))
     return values
 
 
 def typical_table(spec, limits):
     rows = {row["name"]: row for row in limits["spec"]}
-    lines = ["| Row | Limit | Typical figure |", "|---|---|---|"]
+    lines = ["| Row | Limit | Typical figure | View |", "|---|---|---|---|"]
     logs = {bench: printed(spec, bench) for bench in {bench for _, bench, _, _ in TYPICAL}}
     for name, bench, figure, pick in TYPICAL:
         values = logs[bench].get(figure)
         text = f"{pick(values):.4g}" if values else "no value"
-        lines.append(f"| {name} | {limit_text(rows[name])} | {text} |")
+        view = VIEWS.get(bench, "transistors")
+        lines.append(f"| {name} | {limit_text(rows[name])} | {text} | {view} |")
     return "\n".join(lines)
 
 

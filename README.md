@@ -14,6 +14,8 @@ botspark is an oscillator-free direct digital-to-impulse pulse generator for IHP
 
 The circuit under sign-off is still the first cut. The ON/OFF driver, the cascode switch and the supply short are drawn, and every whole-circuit run simulates their extracted netlists. The trigger chain and the DAC are schematics with kit devices, junction areas and estimated wire loads. The tables below are the `spec` check of `signoff run signoff/botspark.toml` (the run that `make test` and CI make), generated from its report by `python3 -m botspark.report`. Each row gives the worst value over the five corners of the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot) and, for the pulse rows, over both trigger rates. Rows not met stand in [signoff/pending](signoff/pending) with their figures and reasons. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off; this version ends `SIGNOFF OPEN`.
 
+The real-number model (model/botspark_model.sv, doc/model.md) takes its parameters from block runs that its own bench makes at each corner, and at typical it agrees with the transistors in td within the model_agreement figure below. The trim search (rtl/trim_search.sv, doc/trim_search.md) runs on that model at every corner and goes through the kit's stock OpenROAD flow. The [datasheet](doc/datasheet.md) has td against code at every corner, the pulse and its comb lines.
+
 The circuit works at typical: the 64-trigger train at 5 GHz gives a pulse of 20 mA or more on every trigger, and so does the pulse bench at 1.0 and 5.2 GHz. The slow corners give no pulse, because the driver's MOS switches starve its tail and the trigger chain's TN leg stops toggling at ss_cold. A repaired driver, switch, DAC and chain were built and run as block runs, but they do not yet meet the rows that the first cut meets, so they are kept as a candidate in `benches/scheme/` (doc/drive_scheme.md). An npn13G2 coil pair behind a level shift in the first cut's own driver brought the rise at typical down to 4.6 ps, but flattened the td law and folded it over at the fast corners, so it was not kept either (doc/design_notes.md). The pulse plot below is `make run` (driver, switch and supply short extracted, tt, 5.2 GHz, last of four triggers).
 
 ![Antenna current and far field at tt](doc/pulse_tt.png)
@@ -102,11 +104,13 @@ The far field of the benches is the loop voltage `L_A di/dt` through the four-po
 |---|---|
 | `make run` | the whole circuit at typical, 5.2 GHz trigger, settings A0 and B31 with the OFF edge on and B31 with it off; writes `doc/pulse_tt.png` |
 | `make test` | the measurement and bench tests (pytest), the GDS of the three drawn blocks (`make layout`), then `signoff run` on `signoff/botspark.toml` and `signoff/core.toml`; this is what `.ci/run` calls |
+| `make model-cases` | the model bench at the five corners, copying each corner's model parameters into `tests/cases/model` for the logic bench (a corner whose whole circuit gives no pulse has none) |
+| `make datasheet` | the datasheet's td table and plots from the model bench of the last `make signoff` |
 | `make crossed` | each block's shortest bench at six crossed corners, outside CI (doc/crossed_corners.md) |
 | `make scheme` | the candidate drive scheme's block runs at tt (doc/drive_scheme.md) |
 | `make td-v1`, `make dac-op`, `make driver-op`, `make vcca-impedance`, `make vce`, `make chain` | the block runs kept for the design review (results in doc/review_runs.md) |
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic and KLayout for the drawn core, GNU make, Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`), and the `signoff` command, which runs the benches at the five corners of the locked limits and judges every row, and for the drawn core also runs DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic and KLayout for the drawn core, Icarus Verilog 13 for the model and the trim search's testbenches, OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD for the trim search's flow, GNU make, Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`), and the `signoff` command, which runs the benches at the five corners of the locked limits and judges every row, and for the drawn core also runs DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## Files
 
@@ -114,10 +118,14 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic an
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `botspark.sp` |
 | `layout/` | one Magic Tcl script per drawn block (driver, switch, supply short) |
+| `model/` | the real-number SystemVerilog model |
+| `rtl/` | the trim search |
+| `flow/` | the trim search's configuration for the stock OpenROAD flow |
 | `benches/` | the sign-off decks (train, pulse, rate, td, tdmsb, ring, core), the shared fixture, the device-stress include and block runs under `blocks/` |
+| `benches/model/`, `benches/logic/` | the model bench's block decks and record testbench, and the trim search's testbenches and test environments |
 | `benches/scheme/` | the candidate driver, switch, DAC and trigger chain with their block runs |
 | `benches/crossed/` | the crossed corners and the benches run there |
-| `botspark/` | measurement code (`measure.py`, `stress.py`), the bench figures (`figures.py`, `drive_runs.py`), plots and the README report |
+| `botspark/` | measurement code (`measure.py`, `stress.py`), the bench figures (`figures.py`, `drive_runs.py`), the model, logic and flow benches (`model.py`, `logic.py`, `flow.py`), plots, the datasheet and the README report |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
 | `doc/` | design review table, design notes, scheme, DAC, chain, layout and crossed-corner records, plots |
 | `tests/` | pytest tests of the measurements and of the decks, and the planted faults |

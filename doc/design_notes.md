@@ -210,3 +210,23 @@ Symptom: each block passed DRC alone, but `signoff run signoff/core.toml` failed
 Cause: the deck sums the MIM of the blocks checked together. The supply short holds 144444 um2, the driver's VCC short 23940 um2 and the switch 13446 um2, of which two 75 um MIMs of the VDD bank were 11250 um2.
 
 Fix: the switch's bulk VDD bank is an sg13_lv nMOS capacitor (w = 680 um, l = 2 um, 17.1 pF at 1.2 V), which the 1.2 V rail allows. The core now holds 170580 um2, and the pulse figures at tt moved by at most 0.01 mA and 0.02 ps.
+
+## The model's td ran 0.2 ps short at long td
+
+Symptom: with the td-versus-V1 curve taken from driver and switch runs in which V1 came from a source through 660 ohm and 1.2 pF, the model gave 0.19 ps less than the whole circuit at A0 and 0.5 ps less at B31 (td_err 0.50 ps at tt).
+
+Cause: two things. The switch's base current dropped 20 mV across the 660 ohm, so the runs sat 20 mV below the V1 they were meant to have. And the td measured on the model's own pulse is not the delay between its edge tables, because the ON edge is still rising when the OFF step begins, most of all at long td.
+
+Fix: the V1 points are now the whole circuit at B31 with a bench current into the DAC's own V1 node, so V1 keeps the DAC's hold, and the curve takes the V1 that each run reached. The curve's delays are fitted so that the model's measured td matches the runs at the eight points. td_err at tt fell to 0.04 ps.
+
+## The model was slow in Icarus
+
+Symptom: one model record of 0.6 ns took 4 s, and the trim search's 254 targets on the model would have taken over an hour.
+
+Cause: Icarus spends about 13 us on each call of the edge-table lookup, and the first version looked up three tables at three points of every 50 fs step.
+
+Fix: a 0.1 ps step (the fourth-order Runge-Kutta step stays within 1% of the fixture's transfer functions, tests/test_model.py), the midpoint drive taken as the mean of the step's ends, each table looked up only while it runs, and the model waits for the next trigger edge once the loop and the band-pass have rested. The test environment measures each code once. A record now takes 0.5 s and a trim run on one corner's parameters 12 s. Verilator ran the model ten times faster but scheduled the release's delayed assignment differently, so the model stays on Icarus.
+
+## The model stops where the circuit gives no pulse
+
+At ss_hot and ss_cold the whole circuit's ON edge, with the OFF edge disabled, stays under 5 mA, so there is no pulse to take edge shapes from. The model bench then stops with that message and its rows have no value at those corners. At ff_cold and ff_hot the switch current is double-humped: the antenna loop's ringing pulls it down by a third about 10 ps after the ON edge, and the OFF edge comes some 10 ps later. Depending on V1, the OFF edge's 50% level is crossed first in that dip or on the OFF edge itself, so the transistors' td grows with V1 and jumps by up to 7 ps. The model moves one OFF shape in time and does not follow the jump, so its fit misses by 1.4 ps at ff_cold and 7.7 ps at ff_hot at the upper V1 points, and model_agreement fails there. Both are listed in signoff/pending.
