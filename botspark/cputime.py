@@ -1,7 +1,9 @@
 """Simulation time of each bench in a signoff run folder, from its log file times.
 
 Every ngspice run is single-threaded, so the time between a run's command file and the
-end of its log is its CPU time, give or take the machine's load.
+end of its log is its CPU time, give or take the machine's load. Command benches (the
+model, the trim search, the logic and the flow) count the same way, from command.log; the
+flow runs on two cores, so its figure is half its CPU time.
 """
 
 import sys
@@ -11,8 +13,9 @@ from pathlib import Path
 def bench_seconds(spec):
     """Seconds per bench, summed over its corners, rates and samples."""
     totals = {}
-    for command in sorted(spec.glob("*/*/run.log.cmd")):
-        log = command.with_name("run.log")
+    commands = sorted(spec.glob("*/*/run.log.cmd")) + sorted(spec.glob("*/*/command.log.cmd"))
+    for command in commands:
+        log = command.with_name(command.name.removesuffix(".cmd"))
         if not log.is_file():
             raise ValueError(f"{command.parent}: the run has no log")
         bench = command.parent.parent.name

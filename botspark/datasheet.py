@@ -31,18 +31,26 @@ def printed(log):
 
 
 def td_table(spec):
-    """td (ps) of the model at every code of both ranges, by corner."""
-    tables = {}
+    """td (ps) of the model at every code of both ranges by corner, and the corners the model bench stopped at."""
+    tables, stopped = {}, {}
     for corner in CORNERS:
         log = spec / "model" / corner / "command.log"
         if not log.exists():
             raise MeasureError(f"no model run at {corner} ({log})")
         values = printed(log)
+        if not values:
+            reasons = [line for line in log.read_text().splitlines() if line.startswith("model: ")]
+            if not reasons:
+                raise MeasureError(f"{log} has neither figures nor the reason the bench stopped")
+            stopped[corner] = reasons[-1].removeprefix("model: ")
+            continue
         try:
             tables[corner] = np.array([[values[f"td_{prefix}{code}_ps"] for code in range(32)] for prefix in "ab"])
         except KeyError as err:
             raise MeasureError(f"{log} has no {err.args[0]}") from err
-    return tables
+    if not tables:
+        raise MeasureError("the model bench gave td at no corner")
+    return tables, stopped
 
 
 def plot_td(tables, out, run):
@@ -122,7 +130,7 @@ def main(argv=None):
         return 2
     spec, sheet, run = Path(argv[0]), Path(argv[1]), argv[2]
     try:
-        tables = td_table(spec)
+        tables, stopped = td_table(spec)
         doc = sheet.parent
         plot_td(tables, doc / "datasheet_td.png", run)
         plot_comb(spec, doc / "datasheet_comb.png", run)
@@ -132,7 +140,8 @@ def main(argv=None):
             raise MeasureError(f"{sheet} has no td table markers")
         head, rest = text.split(BEGIN, 1)
         tail = rest.split(END, 1)[1]
-        sheet.write_text(f"{head}{BEGIN}\n{markdown(tables)}\n{END}{tail}")
+        notes = "".join(f"\nNo td at {corner}: {reason}.\n" for corner, reason in stopped.items())
+        sheet.write_text(f"{head}{BEGIN}\n{markdown(tables)}\n{notes}{END}{tail}")
     except (MeasureError, OSError, ValueError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1

@@ -387,16 +387,20 @@ def worst(values, sense):
 
 # Trigger and switch edges
 
-def rising_edges(t, v):
-    """Times where v rises through the middle of its range (trigger edges)."""
+def rising_edges(t, v, rising=True):
+    """Times where v rises (or falls) through the middle of its range (trigger edges)."""
     t, v = _record(t, v)
     low, high = float(np.min(v)), float(np.max(v))
     if high - low <= 0:
         raise MeasureError("flat trigger record")
-    edges = _crossings(t, v, 0.5 * (low + high), True)
+    edges = _crossings(t, v, 0.5 * (low + high), rising)
     if edges.size == 0:
-        raise MeasureError("no rising trigger edge")
+        raise MeasureError(f"no {'rising' if rising else 'falling'} trigger edge")
     return edges
+
+
+def falling_edges(t, v):
+    return rising_edges(t, v, rising=False)
 
 
 def on_edge(t, i, t0, t1):

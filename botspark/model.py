@@ -19,6 +19,7 @@ DECKS = ROOT / "benches" / "model"
 
 V1_POINTS = 8
 V1_MARGIN = 2e-3
+V1_PER_CURRENT = 430.0         # ohm, the DAC's rppd from V1 to REF, for the first guess of a lift
 FIT_ROUNDS = 6
 NO_PULSE = 5e-3
 FIT_TOLERANCE = 0.01e-12
@@ -63,8 +64,8 @@ def deck_text(template, header, netlist, tokens):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-FAILED_RUN = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|run simulation\(s\) aborted",
-                        re.IGNORECASE | re.MULTILINE)
+# ngspice can print an error in the middle of a progress line, so it is looked for anywhere
+FAILED_RUN = re.compile(r"error:|fatal|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 
 def run_deck(folder, env, name, tokens=None):
@@ -135,16 +136,16 @@ def parse_v1_table(path):
 
 
 def v1_points(table):
-    """The V1 targets of the driver and switch runs, spanning every code of both ranges."""
+    """The V1 targets of the V1-point runs, spanning every code of both ranges."""
     return np.linspace(float(np.min(table)) - V1_MARGIN, float(np.max(table)) + V1_MARGIN, V1_POINTS)
 
 
 def reached_v1(folder, table):
-    """V1 that each driver and switch run reached at its operating point, checked to span every code."""
+    """V1 that each V1-point run reached at its operating point, checked to span every code."""
     reached = np.array([figures._columns(measure.load_wrdata(folder / f"v1_point_{k}.txt"), "v(xdut.v1)")[0][0]
                         for k in range(V1_POINTS)])
     if np.any(np.diff(reached) <= 0):
-        raise MeasureError(f"the driver and switch runs reached V1 out of order: {np.round(reached, 4)}")
+        raise MeasureError(f"the V1-point runs reached V1 out of order: {np.round(reached, 4)}")
     low, high = float(np.min(table)), float(np.max(table))
     if reached[0] > low + V1_MARGIN or reached[-1] < high - V1_MARGIN:
         raise MeasureError(f"the runs reached V1 {reached[0]:.4f} to {reached[-1]:.4f} V, "
@@ -153,11 +154,6 @@ def reached_v1(folder, table):
 
 
 # Parameters
-
-def _falling_edges(t, v):
-    low, high = float(np.min(v)), float(np.max(v))
-    return measure._crossings(t, v, 0.5 * (low + high), False)
-
 
 def _table(t, i, start, stop, offset, scale):
     """(i - offset) / scale on the table grid from start to stop."""
@@ -170,22 +166,28 @@ def _table(t, i, start, stop, offset, scale):
     return (np.interp(grid, t, i) - offset) / scale
 
 
+def on_edge_alone(folder):
+    """The run with the OFF edge disabled: its record, ON edge, base current and ON height."""
+    t, on_only, edge, t_on = figures.first_switch_edge(folder / "v1_on_only.txt")
+    i_base = float(np.interp(edge, t, on_only))
+    i_on = measure.ipeak(t, on_only, t_on - figures.GUARD, t_on + figures.SETTLE) - i_base
+    if i_on < NO_PULSE:
+        raise MeasureError(f"the whole circuit gives an ON edge of {i_on * 1e3:.3g} mA here, no pulse to model")
+    return t, on_only, edge, t_on, i_base, i_on
+
+
 def extract(folder, v1):
-    """Model parameters from the driver and switch runs at V1 points and the ON-only run."""
+    """Model parameters from the V1-point runs and the ON-only run."""
     points = reached_v1(folder, v1)
     td = np.array([figures.switch_td(folder / f"v1_point_{k}.txt") for k in range(V1_POINTS)])
     middle = V1_POINTS // 2
 
     # ON edge alone
-    t, on_only, edge, t_on = figures.first_switch_edge(folder / "v1_on_only.txt")
+    t, on_only, edge, t_on, i_base, i_on = on_edge_alone(folder)
     trig = measure.load_wrdata(folder / "v1_on_only.txt")["v(trig)"]
-    i_base = float(np.interp(edge, t, on_only))
-    i_on = measure.ipeak(t, on_only, t_on - figures.GUARD, t_on + figures.SETTLE) - i_base
-    if i_on < NO_PULSE:
-        raise MeasureError(f"the whole circuit gives an ON edge of {i_on * 1e3:.3g} mA here, no pulse to model")
 
     # release after the falling trigger edge, on the ON edge alone
-    falls = _falling_edges(t, trig)
+    falls = measure.falling_edges(t, trig)
     falls = falls[falls > edge]
     if falls.size == 0:
         raise MeasureError("no falling trigger edge in the ON-only run")
@@ -314,9 +316,13 @@ def characterise(folder, env, agreement):
     (folder / "settings.inc").write_text(settings_include(float(os.environ["SIGNOFF_VDD"])))
     run_deck(folder, env, "v1_codes", {"$STOP": f"{hold_ends()[-1]:.5g}"})
     v1 = parse_v1_table(folder / "v1_codes.txt")
+    # the ON edge alone first, which also shows whether there is a pulse to model at all
     points = v1_points(v1)
-    run_deck(folder, env, "v1_points", {"$POINTS": " ".join(f"{v:.6f}" for v in points),
-                                        "$MIDDLE": f"{points[V1_POINTS // 2]:.6f}"})
+    middle = {"$MIDDLE_INDEX": str(V1_POINTS // 2),
+              "$MIDDLE_LIFT": f"{(points[V1_POINTS // 2] - v1[1, 31]) / V1_PER_CURRENT:.6e}"}
+    run_deck(folder, env, "v1_on_only", middle)
+    on_edge_alone(folder)
+    run_deck(folder, env, "v1_points", {"$POINTS": " ".join(f"{v:.6f}" for v in points), **middle})
     if agreement:
         run_deck(folder, env, "codes")
     binary = compile_model(folder)
@@ -327,7 +333,7 @@ def characterise(folder, env, agreement):
 
 
 def fit_delays(folder, binary, parameters, corner):
-    """OFF delays at the V1 points that give the model the td measured on the driver and switch runs.
+    """OFF delays at the V1 points that give the model the td measured on the V1-point runs.
 
     The model's own edges overlap, so the td measured on its pulse differs from the delay
     between its edge tables. Each round runs the model at the V1 points and moves every
@@ -365,7 +371,7 @@ def fit_delays(folder, binary, parameters, corner):
             slope[usable] = secant[usable]
         previous = (delays, model)
         delays = delays + miss / slope
-    print(f"* model against the driver and switch runs at the V1 points: {np.max(best_miss) * 1e12:.4f} ps")
+    print(f"* model against the V1-point runs: {np.max(best_miss) * 1e12:.4f} ps")
     delays = best_delays
     fitted = dict(parameters)
     fitted["curve"] = list(zip(points, delays))
@@ -467,6 +473,8 @@ def main(argv=None):
         env = signoff_environment()
         folder = Path(env["SIGNOFF_DIR"])
         parameters, binary = characterise(folder, env, not args.trim)
+        print(f"* figures of the real-number model at {env['SIGNOFF_CORNER']}, "
+              f"its parameters from the block runs in {folder}")
         if args.trim:
             trim(folder, parameters)
             return 0

@@ -86,7 +86,7 @@ def typical_table(spec, limits):
     for name, bench, figure, pick in TYPICAL:
         values = logs[bench].get(figure)
         text = f"{pick(values):.4g}" if values else "no value"
-        view = VIEWS.get(bench, "transistors")
+        view = VIEWS.get(bench, "extracted core")
         lines.append(f"| {name} | {limit_text(rows[name])} | {text} | {view} |")
     return "\n".join(lines)
 

@@ -61,13 +61,14 @@ stands in ``signoff/pending``.
      - Kind models runs no DRC, LVS or extraction.
      - high
      - The drawn core gets its own configuration of kind analog when drawn.
-     - pending (not built yet)
+     - drc, lvs and pex of ``signoff/core.toml`` in every CI run
    * - R8
      - Faults in the locked limits file (unbounded goal, ``at`` on one row only,
        logic rows at every corner).
      - high
      - Fixed in the lock before this project started.
-     - ``signoff validate``, every CI run
+     - ``signoff validate``, every CI run; the trim bench's trim_nearest and
+       trim_residual rows at every corner and the logic rows at tt
    * - R9
      - Plain npn DAC units give MSB steps of 0.31 ps over 16 seeds.
      - medium

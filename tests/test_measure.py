@@ -387,3 +387,17 @@ def test_hbt_vce():
         m.hbt_vce(nodes, [("q5", ["0", "b", "0"])])
     with pytest.raises(MeasureError):
         m.hbt_vce(nodes, [])
+
+
+def test_trigger_edges_of_both_senses():
+    steps = np.arange(1000)
+    t = steps * 1e-12
+    v = np.where((steps % 200) < 100, 1.2, 0.0)
+    v[0] = 0.0
+    rising = m.rising_edges(t, v)
+    falling = m.falling_edges(t, v)
+    assert rising[0] == pytest.approx(0.5e-12, abs=0.01e-12)
+    assert falling[0] == pytest.approx(99.5e-12, abs=0.01e-12)
+    assert rising.size == 5 and falling.size == 5
+    with pytest.raises(MeasureError, match="flat"):
+        m.falling_edges(t, np.zeros_like(t))

@@ -246,9 +246,17 @@ def test_datasheet_reads_every_code_and_refuses_a_gap(tmp_path):
         lines = [f"td_{prefix}{code}_ps = {10 + code / 10 + (3 if prefix == 'b' else 0):.2f}"
                  for prefix in "ab" for code in range(32)]
         (folder / "command.log").write_text("* a comment\n" + "\n".join(lines) + "\n")
-    tables = datasheet.td_table(tmp_path)
+    tables, stopped = datasheet.td_table(tmp_path)
     assert tables["tt"][0, 31] == pytest.approx(13.1)
     assert tables["ff_hot"][1, 0] == pytest.approx(13.0)
+    assert not stopped
+    (tmp_path / "model" / "ss_hot" / "command.log").write_text("model: the whole circuit gives no pulse\n")
+    tables, stopped = datasheet.td_table(tmp_path)
+    assert "ss_hot" not in tables and stopped == {"ss_hot": "the whole circuit gives no pulse"}
+    (tmp_path / "model" / "ss_hot" / "command.log").write_text("\n")
+    with pytest.raises(MeasureError, match="neither"):
+        datasheet.td_table(tmp_path)
+    (tmp_path / "model" / "ss_hot" / "command.log").write_text("model: the whole circuit gives no pulse\n")
     log = tmp_path / "model" / "ss_cold" / "command.log"
     log.write_text(log.read_text().replace("td_b7_ps", "td_b7x_ps"))
     with pytest.raises(MeasureError, match="td_b7_ps"):
@@ -256,3 +264,10 @@ def test_datasheet_reads_every_code_and_refuses_a_gap(tmp_path):
     log.write_text("td_a0_ps = 9.1.2\n")
     with pytest.raises(MeasureError, match="unreadable"):
         datasheet.td_table(tmp_path)
+
+
+def test_failed_deck_lines_are_found_anywhere_in_a_log():
+    assert model.FAILED_RUN.search(" Reference value :  4.63000e-10Error: &point.txt: no such variable.")
+    assert model.FAILED_RUN.search("doAnalyses: TRAN:  Timestep too small; time = 2.8e-10")
+    assert model.FAILED_RUN.search("ngspice.c: run simulation(s) aborted")
+    assert not model.FAILED_RUN.search("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 2317")

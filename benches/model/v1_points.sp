@@ -3,7 +3,6 @@ Switch current against V1: the whole circuit at B31 with a bench current lifting
 .param ftrig_ghz=5.0 tfirst=60p ntrig=1 code=31 rng=1 offen=1 powerup=0 iset=0
 * kept off the 0.1 ps grid, as in the td bench
 .csparam tstop=463.3p
-.csparam tlong=663.3p
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/model/v1_top.sp
 
@@ -15,7 +14,9 @@ set numdgt=12
 save v(trig) i(vms) v(xdut.v1)
 
 * B31 gives the lowest V1, and each point adds the current that the V1 per current of
-* the points so far calls for; the record keeps the V1 that was reached
+* the points so far calls for; the record keeps the V1 that was reached. The middle point
+* takes the current of the run with the OFF edge disabled, so that the two differ only
+* by the OFF edge.
 set count = 0
 set first = 0
 set ratio = 430
@@ -25,6 +26,9 @@ foreach target $POINTS
   else
     let lift = ($target - $first) / $ratio
     set current = "$&lift"
+  end
+  if $count = $MIDDLE_INDEX
+    set current = $MIDDLE_LIFT
   end
   alterparam iset = $current
   alterparam offen = 1
@@ -43,15 +47,5 @@ foreach target $POINTS
   set count = "$&next"
 end
 
-* OFF edge disabled at the middle point, for the ON edge alone and the release, which comes
-* one latency after the falling trigger edge and so needs the longer record at the slow corners
-let lift = ($MIDDLE - $first) / $ratio
-set current = "$&lift"
-alterparam iset = $current
-alterparam offen = 0
-reset
-tran 0.2p $&tlong 0 0.5p
-linearize v(trig) i(vms) v(xdut.v1)
-wrdata v1_on_only.txt v(trig) i(vms) v(xdut.v1)
 .endc
 .end

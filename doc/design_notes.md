@@ -213,9 +213,9 @@ Fix: the switch's bulk VDD bank is an sg13_lv nMOS capacitor (w = 680 um, l = 2 
 
 ## The model's td ran 0.2 ps short at long td
 
-Symptom: with the td-versus-V1 curve taken from driver and switch runs in which V1 came from a source through 660 ohm and 1.2 pF, the model gave 0.19 ps less than the whole circuit at A0 and 0.5 ps less at B31 (td_err 0.50 ps at tt).
+Symptom: the first model, whose td-versus-V1 curve came from driver and switch runs with V1 from a source through 660 ohm and 1.2 pF, missed the transistors by up to 0.50 ps at tt (B31: 12.14 ps against 12.57 ps).
 
-Cause: two things. The switch's base current dropped 20 mV across the 660 ohm, so the runs sat 20 mV below the V1 they were meant to have. And the td measured on the model's own pulse is not the delay between its edge tables, because the ON edge is still rising when the OFF step begins, most of all at long td.
+Cause: three things. The switch's base current dropped 20 mV across the 660 ohm, so the runs sat 20 mV below the V1 they were meant to have. At the same V1 those runs still gave 0.1 to 0.2 ps more td than the whole circuit, because V1 was held by another network than the DAC's own. And the td measured on the model's own pulse is not the delay between its edge tables, because the ON edge is still rising when the OFF step begins, which took 0.1 to 0.5 ps off at tt, most at long td.
 
 Fix: the V1 points are now the whole circuit at B31 with a bench current into the DAC's own V1 node, so V1 keeps the DAC's hold, and the curve takes the V1 that each run reached. The curve's delays are fitted so that the model's measured td matches the runs at the eight points. td_err at tt fell to 0.04 ps.
 
