@@ -25,32 +25,32 @@ At typical (tt, both trigger rates), supply_short, cascode_switch, onoff_driver 
 
 | Row | Limit | Typical figure | View |
 |---|---|---|---|
-| function_tt | >= 64 pulses of 64 | 64 | transistors |
-| function_corners | >= 4 pulses of 4 | 4 | transistors |
-| peak_current | >= 20 mA | 20.93 | transistors |
-| rise | <= 4 ps | 6.713 | transistors |
-| fwhm | <= 6 ps | 5.815 | transistors |
-| ringing | >= 12 dB | 4.245 | transistors |
-| vce | <= 1.5 V | 1.385 | transistors |
-| power | <= 50 mW | 56.36 | transistors |
-| td_a_low | <= 7 ps | 9.742 | transistors |
-| td_a_high | >= 10 ps | 11.82 | transistors |
-| td_b_low | <= 10 ps | 10.16 | transistors |
-| td_b_high | >= 13 ps | 12.57 | transistors |
-| td_step_max | <= 0.2 ps | 0.08893 | transistors |
-| td_monotonic | >= 0 ps | 0.05693 | transistors |
-| mos_v | <= 1.5 V | 1.743 | transistors |
-| td_rate | <= 0.1 ps | 1.446 | transistors |
-| model_td_a_low | <= 7 ps | 9.77 | model |
-| model_td_a_high | >= 10 ps | 11.85 | model |
+| function_tt | >= 64 pulses of 64 | 64 | extracted core |
+| function_corners | >= 4 pulses of 4 | 4 | extracted core |
+| peak_current | >= 20 mA | 20.93 | extracted core |
+| rise | <= 4 ps | 6.713 | extracted core |
+| fwhm | <= 6 ps | 5.815 | extracted core |
+| ringing | >= 12 dB | 4.245 | extracted core |
+| vce | <= 1.5 V | 1.385 | extracted core |
+| power | <= 50 mW | 56.36 | extracted core |
+| td_a_low | <= 7 ps | 9.742 | extracted core |
+| td_a_high | >= 10 ps | 11.82 | extracted core |
+| td_b_low | <= 10 ps | 10.16 | extracted core |
+| td_b_high | >= 13 ps | 12.57 | extracted core |
+| td_step_max | <= 0.2 ps | 0.08893 | extracted core |
+| td_monotonic | >= 0 ps | 0.05693 | extracted core |
+| mos_v | <= 1.5 V | 1.743 | extracted core |
+| td_rate | <= 0.1 ps | 1.446 | extracted core |
+| model_td_a_low | <= 7 ps | 9.771 | model |
+| model_td_a_high | >= 10 ps | 11.84 | model |
 | model_td_b_low | <= 10 ps | 10.17 | model |
 | model_td_b_high | >= 13 ps | 12.57 | model |
-| model_td_step_max | <= 0.2 ps | 0.09716 | model |
-| model_td_monotonic | >= 0 ps | 0.04518 | model |
-| model_agreement | <= 0.3 ps | 0.04432 | model |
-| bw10_stretch | >= 150 GHz (stretch) | 69.64 | model |
+| model_td_step_max | <= 0.2 ps | 0.09627 | model |
+| model_td_monotonic | >= 0 ps | 0.04442 | model |
+| model_agreement | <= 0.3 ps | 0.0471 | model |
+| bw10_stretch | >= 150 GHz (stretch) | 70.68 | model |
 | trim_nearest | <= 0 misses | 0 | model |
-| trim_residual | <= 0.1 ps (stretch) | 2.769 | model |
+| trim_residual | <= 0.1 ps (stretch) | 2.77 | model |
 | logic_bench | <= 0 failures | 0 | logic on the model |
 | logic_setup_slack | >= 0 ns | 2.694 | routed logic |
 | logic_hold_slack | >= 0 ns | 0.1094 | routed logic |
@@ -76,18 +76,18 @@ Every corner, as signoff judged it (the status is signoff's own; every row that 
 | td_monotonic | >= 0 ps | -7.54504 ps (at least 0) at ss_hot | fail |
 | td_step_max_mismatch | <= 0.2 ps | 0.1437 ps (at most 0.2) at tt sample 5 | pass |
 | td_monotonic_mismatch | >= 0 ps | 0.0305747 ps (at least 0) at tt sample 11 | pass |
-| model_td_a_low | <= 7 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.132 mA here, no pulse to model | error |
-| model_td_a_high | >= 10 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.132 mA here, no pulse to model | error |
-| model_td_b_low | <= 10 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.132 mA here, no pulse to model | error |
-| model_td_b_high | >= 13 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.132 mA here, no pulse to model | error |
-| model_td_step_max | <= 0.2 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.132 mA here, no pulse to model | error |
-| model_td_monotonic | >= 0 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.132 mA here, no pulse to model | error |
-| model_agreement | <= 0.3 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.132 mA here, no pulse to model | error |
+| model_td_a_low | <= 7 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.111 mA here, no pulse to model | error |
+| model_td_a_high | >= 10 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.111 mA here, no pulse to model | error |
+| model_td_b_low | <= 10 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.111 mA here, no pulse to model | error |
+| model_td_b_high | >= 13 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.111 mA here, no pulse to model | error |
+| model_td_step_max | <= 0.2 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.111 mA here, no pulse to model | error |
+| model_td_monotonic | >= 0 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.111 mA here, no pulse to model | error |
+| model_agreement | <= 0.3 ps | 2 of 5 runs gave no value: at ss_hot, the command of bench model exited with 1: model: the whole circuit gives an ON edge of 0.111 mA here, no pulse to model | error |
 | logic_bench | <= 0 failures | 0 failures (at most 0) at tt | pass |
 | logic_setup_slack | >= 0 ns | 2.6938 ns (at least 0) at tt | pass |
 | logic_hold_slack | >= 0 ns | 0.1094 ns (at least 0) at tt | pass |
 | logic_route | <= 0 violations | 0 violations (at most 0) at tt | pass |
-| trim_nearest | <= 0 misses | 2 of 5 runs gave no value: at ss_hot, the command of bench trim exited with 1: model: the whole circuit gives an ON edge of 0.132 mA here, no pulse to model | error |
+| trim_nearest | <= 0 misses | 2 of 5 runs gave no value: at ss_hot, the command of bench trim exited with 1: model: the whole circuit gives an ON edge of 0.111 mA here, no pulse to model | error |
 | mos_v | <= 1.5 V | 1.93121 V (at most 1.5) at ff_hot ftrig_ghz=1.0 | fail |
 | td_rate | <= 0.1 ps | 1 of 5 runs gave no value: at ss_hot, the post of bench rate exited with 1: figures: rate: no ON edge in [8.452e-10, 9.414e-10] | error |
 <!-- end of results -->
@@ -147,15 +147,19 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic an
 
 ## Bench CPU time
 
-The time of each bench's ngspice runs in one CI run, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` prints for both configurations after its run). Every ngspice run is single-threaded and signoff runs up to eight at once. The table is from `.ci/run` on a clean clone on an 8-core machine before this version landed, which took 24 minutes of wall time in all. The two configurations run side by side there, because the extracted driver and switch are simulated finger by finger and roughly doubled the time. CI prints the same tables for its own run.
+The time of each bench's runs in one CI run, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` prints for both configurations after its run). Every ngspice run and every command bench is single-threaded except the flow, which runs on two cores, and signoff runs up to eight at once. The table is from `.ci/run` on a clean clone on an 8-core machine for this version, which took 41 minutes of wall time in all: 26 minutes for the benches of both configurations, side by side, and 14 minutes for the planted faults, which signoff runs on two slots each. That is more than the 30 minutes that CI aims at, and it stands in signoff/pending (ci_time). CI prints the same tables for its own run.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| botspark | pulse | 11 | 66.8 |
-| botspark | ring | 5 | 22.5 |
-| botspark | rate | 5 | 18.2 |
-| botspark | tdmsb | 16 | 17.6 |
-| botspark | td | 5 | 10.7 |
-| botspark | train | 1 | 8.2 |
-| core | core | 10 | 49.7 |
-| all | | 53 | 193.7 |
+| botspark | pulse | 11 | 67.1 |
+| botspark | ring | 5 | 22.3 |
+| botspark | model | 5 | 22.5 |
+| botspark | tdmsb | 16 | 19.0 |
+| botspark | rate | 5 | 18.8 |
+| botspark | trim | 5 | 13.5 |
+| botspark | td | 5 | 11.7 |
+| botspark | train | 1 | 8.5 |
+| botspark | flow | 1 | 4.6 |
+| botspark | logic | 1 | 0.8 |
+| core | core | 10 | 50.4 |
+| all | | 65 | 239.1 |

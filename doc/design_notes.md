@@ -230,3 +230,11 @@ Fix: a 0.1 ps step (the fourth-order Runge-Kutta step stays within 1% of the fix
 ## The model stops where the circuit gives no pulse
 
 At ss_hot and ss_cold the whole circuit's ON edge, with the OFF edge disabled, stays under 5 mA, so there is no pulse to take edge shapes from. The model bench then stops with that message and its rows have no value at those corners. At ff_cold and ff_hot the switch current is double-humped: the antenna loop's ringing pulls it down by a third about 10 ps after the ON edge, and the OFF edge comes some 10 ps later. Depending on V1, the OFF edge's 50% level is crossed first in that dip or on the OFF edge itself, so the transistors' td grows with V1 and jumps by up to 7 ps. The model moves one OFF shape in time and does not follow the jump, so its fit misses by 1.4 ps at ff_cold and 7.7 ps at ff_hot at the upper V1 points, and model_agreement fails there. Both are listed in signoff/pending.
+
+## CI grew to 51 minutes with the model
+
+Symptom: the first clean-clone CI run with the model, the trim search and their faults took 51 minutes on 8 cores, 30 of them in the benches and 20 in the faults.
+
+Cause: the model and trim benches ran their eight V1 points even at ss_hot and ss_cold, where the whole circuit gives no pulse and the bench stops anyway, and signoff runs each fault on two slots, so the DAC fault aimed at the model reran the model bench at five corners two at a time.
+
+Fix: the run with the OFF edge disabled comes first and stops the bench where there is no pulse, which took the model and trim benches from 52 to 36 CPU minutes. CI now takes 41 minutes, which is still over the 30 minutes aimed at (signoff/pending, ci_time). The pulse bench, at 67 CPU minutes, is where the next cut would come from.
