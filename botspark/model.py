@@ -438,8 +438,11 @@ def far_field(folder, binary, parameters):
 
 
 def pulse_figures(folder, binary, parameters):
-    """FWHM, rise and ringing on the model's waveform at A16, as the transistor benches measure them."""
-    on = model_record(binary, parameters, folder / "model_a16.txt", 0, 16)
+    """FWHM, rise and ringing on the model's waveform at A16, as the transistor benches measure them.
+
+    The record with the OFF edge on is the one that model_td wrote for A16.
+    """
+    on = folder / "model_a16.txt"
     off = model_record(binary, parameters, folder / "model_a16_off.txt", 0, 16, offen=0)
     results = {}
     for name, path in (("on", on), ("off", off)):
