@@ -21,9 +21,9 @@ stands in ``signoff/pending``.
      - A V1 that only biases an exponential switch scales the current and moves
        td by 0.04 to 0.08 ps per 10 mV, far short of 4 ps per range.
      - high
-     - Fixed tails steered against V1; td is the width of DRV's peaked waveform
-       above V1. td follows V1 monotonically at about 11 ps/V, a third of the
-       planned slope, so the ranges are narrower than specified.
+     - Fixed tails steered against V1; td follows the width of DRV's peaked
+       waveform above V1. td follows V1 monotonically at about 11 ps/V, a
+       third of the planned slope, so the ranges are narrower than specified.
      - ``make td-v1`` (td, switch-current peak and OFF level against V1), td rows
    * - R2
      - The 12 dB ringing row needs a nearly bare ANT; 16 fF limits any shape to
@@ -143,7 +143,7 @@ stands in ``signoff/pending``.
 Review of the first cut and of the revised plan
 -----------------------------------------------
 
-The first cut was read as a design review (cases C1 to C8), and the plan
+The first cut was read as a design review (cases C1 to C9), and the plan
 revised from it was reviewed again (R18 to R27). The sign-off circuit is still
 the first cut, now with its driver, switch and supply short drawn and
 extracted. The repairs were tried as the candidate drive scheme in
@@ -242,6 +242,12 @@ that the first cut meets, so most cases below are open and listed in
        pulses kept at tt, and a smaller coil tail as well lost pulses. The S3
        driver draws 30 to 35 mW.
      - power row
+   * - C9
+     - td is read at the loaded switch current's 50% points, which the loop's
+       ringing crosses even with OFF_EN low.
+     - medium
+     - Open: td and its steps read short (datasheet, td against code).
+     - td rows
    * - R18
      - V1 as DRV's DC level needs the coil node above VCC at ss_cold.
      - high

@@ -16,7 +16,7 @@ The circuit under sign-off is still the first cut. The ON/OFF driver, the cascod
 
 The real-number model (model/botspark_model.sv, doc/model.md) takes its parameters from block runs that its own bench makes at each corner, and at typical it agrees with the transistors in td within the model_agreement figure below. The trim search (rtl/trim_search.sv, doc/trim_search.md) runs on that model at every corner and goes through the kit's stock OpenROAD flow. The [datasheet](doc/datasheet.md) has td against code at every corner, the pulse and its comb lines.
 
-The circuit works at typical: the 64-trigger train at 5 GHz gives a pulse of 20 mA or more on every trigger, and so does the pulse bench at 1.0 and 5.2 GHz. The slow corners give no pulse, because the driver's MOS switches starve its tail and the trigger chain's TN leg stops toggling at ss_cold. A repaired driver, switch, DAC and chain were built and run as block runs, but they do not yet meet the rows that the first cut meets, so they are kept as a candidate in `benches/scheme/` (doc/drive_scheme.md). An npn13G2 coil pair behind a level shift in the first cut's own driver brought the rise at typical down to 4.6 ps, but flattened the td law and folded it over at the fast corners, so it was not kept either (doc/design_notes.md). The pulse plot below is `make run` (driver, switch and supply short extracted, tt, 5.2 GHz, last of four triggers).
+The circuit works at typical with nominal supplies: the 64-trigger train at 5 GHz gives a pulse of 20 mA or more on every trigger, and so does the pulse bench at 1.0 and 5.2 GHz. The slow corners give no pulse, because the driver's MOS switches starve its tail and the trigger chain's TN leg stops toggling at ss_cold. A repaired driver, switch, DAC and chain were built and run as block runs, but they do not yet meet the rows that the first cut meets, so they are kept as a candidate in `benches/scheme/` (doc/drive_scheme.md). An npn13G2 coil pair behind a level shift in the first cut's own driver brought the rise at typical down to 4.6 ps, but flattened the td law and folded it over at the fast corners, so it was not kept either (doc/design_notes.md). The pulse plot below is `make run` (driver, switch and supply short extracted, tt, 5.2 GHz, last of four triggers).
 
 ![Antenna current and far field at tt](doc/pulse_tt.png)
 
@@ -92,6 +92,8 @@ Every corner, as signoff judged it (the status is signoff's own; every row that 
 | td_rate | <= 0.1 ps | 1 of 5 runs gave no value: at ss_hot, the post of bench rate exited with 1: figures: rate: no ON edge in [8.452e-10, 9.414e-10] | error |
 <!-- end of results -->
 
+td_step_max and td_step_max_mismatch in both tables: the step is not shown met at tt or with mismatch, because the antenna loop's ringing reads td short (signoff/pending, td_step_max; where td is read: the datasheet's td against code).
+
 ## Drawn core
 
 The driver, the switch and the supply short are drawn as one Magic Tcl script each (`layout/`, `make layout`), which places the kit's devices and wires them by hand. Magic's own generators draw the MIMs and rsils, and KLayout draws the npn13G2, MOS, rppd and rhigh PCells, which Magic reads back unchanged. The switch's two steering pairs are split into Nx=2 halves placed in common-centroid. `signoff run signoff/core.toml` runs DRC in the kit's KLayout deck, LVS and extraction on the three blocks and the core bench on the whole circuit with them extracted. The pictures are the layouts as drawn (`make layout-png`), and doc/layout.md has the floorplans and the check figures. The peaking coil stays a lumped model in the top level, because Magic extracts no inductance.
@@ -106,9 +108,9 @@ The driver, the switch and the supply short are drawn as one Magic Tcl script ea
 
 The trigger is squared by a tapered sg13_lv chain into complementary TP and TN. In the driver, TN and TP steer a 9.5 mA tail between two sg13_lv nMOS switches, each under an npn13G2 cascode. The coil side idles conducting, so the rising trigger turns its current off and the 1 nH coil (lumped model, Q = 10 at 30 GHz, damped by 360 ohm of rppd) kicks its node DRVC up by about 0.5 V for about 15 ps. The coil side takes its gate from TN through 400 ohm, so the coil current returns slowly when the trigger falls and DRVC does not ring back. Two emitter followers copy DRVC down by one Vbe. DRV has a 5 mA pulldown and follows the whole bump. DRVH has only a small keeper and a reset, so it follows the rising flank and then holds the peak on the plateau pair's own input capacitance until the trigger falls.
 
-The switch has two 7.5 mA MOS tails, each steered by its own npn13G2 pair into node X under the cascode Q2 (Nx=8), whose collector is ANT. The impulse pair compares DRV with V1 and the plateau pair compares DRVH with the same V1. Both therefore turn on where the rising flank crosses V1, at every code. The impulse pair turns off where DRV falls back through V1, so td is the width of the bump above V1, and the plateau tail keeps about half of the current on until the trigger falls. With OFF_EN low the DRV pulldown is switched off, DRV then holds like DRVH and there is no OFF edge. Dumped tail current returns to VDD, which keeps the dump devices under 1.1 V of Vce. A 0.1 mA bleed keeps Q2 conducting while both tails are dumped.
+The switch has two 7.5 mA MOS tails, each steered by its own npn13G2 pair into node X under the cascode Q2 (Nx=8), whose collector is ANT. The impulse pair compares DRV with V1 and the plateau pair compares DRVH with the same V1. Both therefore turn on where the rising flank crosses V1, at every code. The impulse pair turns off where DRV falls back through V1, so td, read between the 50% points of the switch current's ON and OFF edges, follows the width of the bump above V1, and the plateau tail keeps about half of the current on until the trigger falls. With OFF_EN low the DRV pulldown is switched off, DRV then holds like DRVH and there is no OFF edge. Dumped tail current returns to VDD, which keeps the dump devices under 1.1 V of Vce. A 0.1 mA bleed keeps Q2 conducting while both tails are dumped.
 
-V1 is a REF node (an emitter follower that copies DRV's resting level) plus a DAC current through 430 ohm of rppd. The DAC is built from one nMOS unit cell per LSB (w=0.7u, l=4u), 31 for the code, 8 for range A and 21 always on, summed by a PMOS mirror. Code 0 gives the highest V1 and so the shortest td. The LSB is about 4.2 mV, which moves td by 0.03 to 0.1 ps at tt. All current sources are mirrored from a 1 mA line NB, which td_dac makes from the 100 uA IBIAS pin so that the bias settles within 2 ns of power-up.
+V1 is a REF node (an emitter follower that copies DRV's resting level) plus a DAC current through 430 ohm of rppd. The DAC is built from one nMOS unit cell per LSB (w=0.7u, l=4u), 31 for the code, 8 for range A and 21 always on, summed by a PMOS mirror. Code 0 gives the highest V1 and so the shortest td. The LSB is about 4.2 mV, which moves td as the td rows read it by 0.03 to 0.1 ps at tt. All current sources are mirrored from a 1 mA line NB, which td_dac makes from the 100 uA IBIAS pin so that the bias settles within 2 ns of power-up.
 
 The far field of the benches is the loop voltage `L_A di/dt` through the four-pole Butterworth band-pass (30 to 250 GHz) as an XSPICE `s_xfer`. It runs in a second ngspice circuit fed from the recorded loop voltage, because an `s_xfer` in the same circuit as the npn13G2 models stops ngspice 45 at its first time step (doc/design_notes.md).
 

@@ -2,13 +2,13 @@
 
 botspark is an oscillator-free pulse generator for IHP SG13G2. Each rising edge of a digital trigger switches a cascode npn13G2 current into an on-chip impulse antenna, and a trimmed delay td later an OFF edge steers most of that current off again. The ringing of the two edges cancels while the broadband impulse stays. td is set by a 5-bit code in two ranges, and a trim search picks the code at test.
 
-This version is a first cut. It works at typical, and several rows of the specification are not met yet (see the last section). Every figure below says whether it comes from the model, the schematic or the extracted layout, and which run made it.
+This version is a first cut. It works at typical with nominal supplies, and several rows of the specification are not met yet (see the last section). Every figure below says whether it comes from the model, the schematic or the extracted layout, and which run made it.
 
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| TRIG | in | 0 to VDD, 50 ps edges through 50 ohm | each rising edge fires one pulse, the falling edge releases the plateau |
+| TRIG | in | 0 to VDD, 50 ps edges through 50 ohm, 50% duty cycle | each rising edge fires one pulse, the falling edge releases the plateau |
 | OFF_EN | in | static, VDD logic | high: OFF edge after td; low: no OFF edge |
 | RANGE | in | static, VDD logic | low: range A (7.0 to 10.0 ps), high: range B (10.0 to 13.0 ps) |
 | TD[4:0] | in | static, VDD logic | td code, 0 gives the shortest td |
@@ -24,6 +24,7 @@ This version is a first cut. It works at typical, and several rows of the specif
 | Condition | Range |
 |---|---|
 | Trigger rate | 1.0 to 5.2 GHz |
+| Trigger duty cycle | 50%, which every figure assumes |
 | Temperature | −20 to 85 °C |
 | Process corners judged | tt, ss_hot, ss_cold, ff_cold, ff_hot |
 | Antenna (bench model) | series RLC loop at 103 GHz, Q of 5, 10 ohm, 77.3 pH, 30.9 fF |
@@ -42,11 +43,11 @@ The main figures at typical, from the clean-clone CI run of `make test` for this
 | Far-field FWHM | 5.4 to 5.8 ps | extracted core, pulse bench of `make test` |
 | Pulses of 20 mA or more in a 64-trigger train at 5 GHz | 64 | extracted core, train bench of `make test` |
 | Power at 5 GHz | 56.4 mW | extracted core, train bench of `make test` |
-| td range A, transistors at codes 0 and 31 | 9.74 to 11.82 ps | extracted core, td bench of `make test` |
-| td range B, transistors at codes 0 and 31 | 10.16 to 12.57 ps | extracted core, td bench of `make test` |
+| td range A, transistors at codes 0 and 31 | 9.74 to 11.82 ps (read short by the loop's ringing, see td against code) | extracted core, td bench of `make test` |
+| td range B, transistors at codes 0 and 31 | 10.16 to 12.57 ps (read short by the loop's ringing, see td against code) | extracted core, td bench of `make test` |
 | Model against transistors in td, eight codes | 0.047 ps | model against extracted core, model bench of `make test` |
-| td range A, model at all 32 codes | 9.77 to 11.84 ps, steps of both ranges 0.044 to 0.096 ps | model, model bench of `make test` |
-| td range B, model at all 32 codes | 10.17 to 12.57 ps | model, model bench of `make test` |
+| td range A, model at all 32 codes | 9.77 to 11.84 ps, steps of both ranges 0.044 to 0.096 ps (read short by the loop's ringing, see td against code) | model, model bench of `make test` |
+| td range B, model at all 32 codes | 10.17 to 12.57 ps (read short by the loop's ringing, see td against code) | model, model bench of `make test` |
 | Far-field 10-dB bandwidth, least over all codes | 70.7 GHz | model, model bench of `make test` |
 | FWHM and rise on the model's pulse at A16 | 5.57 ps and 5.50 ps | model, model bench of `make test` |
 | Largest comb line, trigger at 1 and 5 GHz | −45.8 dBV at 74 GHz and −32.4 dBV at 50 GHz | model, model bench of `make test` |
@@ -55,7 +56,9 @@ The main figures at typical, from the clean-clone CI run of `make test` for this
 
 ## td against code
 
-td of the model at every code, from the model bench at each corner. The transistors are run at codes 0, 15, 16 and 31 of each range (td bench), and the model agrees with them within the model_agreement figure of the README. At ff_hot the low codes of range A land on a later lobe of the driver's ringing on transistors too, and the model keeps that jump.
+td is read between the 50% points of the switch current's ON and OFF edges, with the antenna loop on ANT and one trigger from rest. The loop's ringing pulls that current through its half level ahead of the OFF edge, and the reading finds such a crossing with OFF_EN low, where there is no OFF edge, so every td figure here reads td short and its steps small, and at ff_cold and ff_hot it can be the ringing dip instead of the OFF edge. The model's td is read the same way, on the model's switch current, whose edge shapes are taken from the transistors' loaded current.
+
+The table gives td of the model at every code, from the model bench at each corner. The transistors are run at codes 0, 15, 16 and 31 of each range (td bench), and the model agrees with them within the model_agreement figure of the README. Where td falls with the code at ff_cold and ff_hot, the reading has moved between the ringing dip and the OFF edge, on transistors too, and the model keeps such a jump as a straight line between two of its V1 points (doc/model.md).
 
 ![td against code, model](datasheet_td.png)
 
@@ -130,7 +133,7 @@ Each row that is not met is listed in signoff/pending with its best figure and i
 
 | Row | Best figure | Reason |
 |---|---|---|
-| function and peak current at the slow corners | 15.5 mA at ss_cold in a block run | the driver's MOS switches starve its tail |
+| function and peak current at the slow corners, and at typical and fast process with the supplies at their low ends (not among the five corners) | 15.5 mA at ss_cold in a block run | the driver's MOS switches starve its tail; at typical with VDD at 1.08 V the impulse pair does not switch |
 | rise | 4.57 ps at tt with an npn13G2 coil pair, not kept | DRV's flank is near 50 mV/ps |
 | ringing suppression | 5.35 dB at tt | the OFF step of one pair into ANT's 22 fF reaches at most about 6.7 dB |
 | power | 55.1 mW at tt | the driver draws about 27 mW |

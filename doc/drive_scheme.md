@@ -1,6 +1,6 @@
 # Drive scheme
 
-The signed-off circuit still carries the first cut's driver, switch, DAC and trigger chain (cells/). The first cut works at typical only, and the review of it asked for an npn13G2 coil pair, a threshold stage that keeps the steering inputs inside the switch's stack at every corner, and a drive edge near 2 ps. Three schemes were run as block runs, and the best of them, S3, is kept as a candidate in benches/scheme/cells/ with its own DAC and trigger chain. It does not yet beat the first cut where the first cut works. In its first version, at typical its switch-current edge was 8 to 10 ps against the first cut's 5 to 7 ps, and with the DAC's present levels the whole candidate circuit gave A31 a td of 9.7 ps against the 10 ps that range A must reach, while B0 stopped with 'timestep too small' at the first step (td bench of benches/scheme/scheme.toml, tt). The second iteration (below) brought the typical edge to 7.4 to 8.7 ps and the td span at typical to 8.5 to 16.9 ps. The td bench of the whole candidate circuit has not been run again with the new driver. Moving it into cells/ would lose the rows the first cut meets (function_tt, td_a_high), so it stays a candidate until it meets them. `make scheme` repeats its block runs from benches/scheme/scheme.toml.
+The signed-off circuit still carries the first cut's driver, switch, DAC and trigger chain (cells/). The first cut works only at typical with nominal supplies, and the review of it asked for an npn13G2 coil pair, a threshold stage that keeps the steering inputs inside the switch's stack at every corner, and a drive edge near 2 ps. Three schemes were run as block runs, and the best of them, S3, is kept as a candidate in benches/scheme/cells/ with its own DAC and trigger chain. It does not yet beat the first cut where the first cut works. In its first version, at typical its switch-current edge was 8 to 10 ps against the first cut's 5 to 7 ps, and with the DAC's present levels the whole candidate circuit gave A31 a td of 9.7 ps against the 10 ps that range A must reach, while B0 stopped with 'timestep too small' at the first step (td bench of benches/scheme/scheme.toml, tt). The second iteration (below) brought the typical edge to 7.4 to 8.7 ps and the td span at typical to 8.5 to 16.9 ps. The td bench of the whole candidate circuit has not been run again with the new driver. Moving it into cells/ would lose the rows the first cut meets (function_tt, td_a_high), so it stays a candidate until it meets them. `make scheme` repeats its block runs from benches/scheme/scheme.toml.
 
 ## The S3 candidate
 
