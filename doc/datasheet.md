@@ -133,7 +133,7 @@ Each row that is not met is listed in signoff/pending with its best figure and i
 
 | Row | Best figure | Reason |
 |---|---|---|
-| function and peak current at the slow corners, and at typical and fast process with the supplies at their low ends (not among the five corners) | 15.5 mA at ss_cold in a block run | the driver's MOS switches starve its tail; at typical with VDD at 1.08 V the impulse pair does not switch |
+| function and peak current at the slow corners, and at typical and fast process with the supplies at their low ends (not among the five corners) | 15.5 mA at ss_cold in a block run | the driver's MOS switches starve its tail; at typical with VDD at 1.08 V and VCC at 1.9 V the impulse pair does not switch |
 | rise | 4.57 ps at tt with an npn13G2 coil pair, not kept | DRV's flank is near 50 mV/ps |
 | ringing suppression | 5.35 dB at tt | the OFF step of one pair into ANT's 22 fF reaches at most about 6.7 dB |
 | power | 55.1 mW at tt | the driver draws about 27 mW |
