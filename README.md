@@ -149,19 +149,19 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic an
 
 ## Bench CPU time
 
-The time of each bench's runs in one CI run, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` prints for both configurations after its run). Every ngspice run and every command bench is single-threaded except the flow, which runs on two cores, and signoff runs up to eight at once. The table is from `.ci/run` on a clean clone on an 8-core machine for this version, which took 41 minutes of wall time in all: 26 minutes for the benches of both configurations, side by side, and 14 minutes for the planted faults, which signoff runs on two slots each. That is more than the 30 minutes that CI aims at, and it stands in signoff/pending (ci_time). CI prints the same tables for its own run.
+The time of each bench's runs in one CI run, summed over corners, rates and samples, from the log file times (`python3 -m botspark.cputime`, which `.ci/run` prints for both configurations after its run). Every ngspice run and every command bench is single-threaded except the flow, which runs on two cores, and signoff runs up to eight at once. The table is from `.ci/run` on a clean clone on an 8-core machine, with the circuits, benches and faults of this version, which took 47 minutes of wall time in all: 31 minutes for the benches of both configurations, side by side, and 15 minutes for the planted faults, which signoff runs on two slots each. That is more than the 30 minutes that CI aims at, and it stands in signoff/pending (ci_time). CI prints the same tables for its own run.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| botspark | pulse | 11 | 67.1 |
-| botspark | ring | 5 | 22.3 |
-| botspark | model | 5 | 22.5 |
-| botspark | tdmsb | 16 | 19.0 |
-| botspark | rate | 5 | 18.8 |
-| botspark | trim | 5 | 13.5 |
-| botspark | td | 5 | 11.7 |
-| botspark | train | 1 | 8.5 |
-| botspark | flow | 1 | 4.6 |
+| botspark | pulse | 11 | 82.9 |
+| botspark | model | 5 | 25.6 |
+| botspark | ring | 5 | 25.1 |
+| botspark | rate | 5 | 21.6 |
+| botspark | tdmsb | 16 | 18.9 |
+| botspark | trim | 5 | 15.6 |
+| botspark | td | 5 | 12.2 |
+| botspark | train | 1 | 10.5 |
+| botspark | flow | 1 | 4.9 |
 | botspark | logic | 1 | 0.8 |
-| core | core | 10 | 50.4 |
-| all | | 65 | 239.1 |
+| core | core | 10 | 64.2 |
+| all | | 65 | 282.3 |
