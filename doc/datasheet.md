@@ -135,7 +135,7 @@ Each row that is not met is listed in signoff/pending with its best figure and i
 |---|---|---|
 | function and peak current at the slow corners, and at typical and fast process with the supplies at their low ends (not among the five corners) | 15.5 mA at ss_cold in a block run | the driver's MOS switches starve its tail; at typical with VDD at 1.08 V and VCC at 1.9 V the impulse pair does not switch |
 | rise | 4.57 ps at tt with an npn13G2 coil pair, not kept | DRV's flank is near 50 mV/ps |
-| ringing suppression | 5.35 dB at tt | the OFF step of one pair into ANT's 22 fF reaches at most about 6.7 dB; the limits file marks the row out of reach after three recorded attempts, so it stays printed as unmet |
+| ringing suppression | 5.35 dB at tt | the OFF step of one pair into ANT's 22 fF reaches at most about 6.7 dB; the limits file marks the row out of reach after three recorded attempts; it stays unmet and listed in signoff/pending |
 | power | 55.1 mW at tt | the driver draws about 27 mW |
 | td ranges (A low end, B high end) | 7.8 ps at the low end of A in a block run | the switch pulse gets no narrower than two current edges |
 | HBT Vce | 1.47 V in block runs | the coil node rests at VCC at ff_cold |
